@@ -1,0 +1,50 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := top loop loop_test slew gain8 offset testbuf supply psrr noise icmr
+TABLES := build/gmid/nfet_01v8_tt.npz
+
+.PHONY: all packages gmid sizing typical check test signoff clean
+
+all: sizing typical
+
+# PYTHON PACKAGES
+# numpy comes with the machine's Python; scipy and pytest are fetched once if missing
+packages:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest
+
+# GM/ID TABLES AND SIZING
+gmid: $(TABLES)
+
+$(TABLES): lepbridgeamp/gmid.py signoff/lepbridgeamp.limits.toml
+	$(PYTHON) -m lepbridgeamp.gmid
+
+sizing: gmid
+	$(PYTHON) -m lepbridgeamp.sizing
+
+# TYPICAL BENCHES
+# One signoff sim a bench at tt, each in its own folder, then their rows as one table
+typical: $(addprefix build/typical/,$(addsuffix .done,$(BENCHES)))
+	@$(PYTHON) -m lepbridgeamp.table $(addprefix build/typical/,$(BENCHES))
+
+build/typical/%.done: spice/*.spice benches/%.spice benches/include/*.spice lepbridgeamp/*.py signoff/lepbridgeamp.toml
+	@mkdir -p build/typical
+	signoff sim signoff/lepbridgeamp.toml $* --corner tt --out build/typical/$*
+	@touch $@
+
+# CHECKS
+check: test signoff
+
+test: packages gmid
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		status=$${PIPESTATUS[0]}; \
+		if [ $$status -ne 0 ]; then echo "signoff run $$config ended with status $$status"; exit $$status; fi; \
+	done
+
+clean:
+	rm -rf build

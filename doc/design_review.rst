@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a second
+reading added four cases. Each finding below is stated as its failing case, with the fix
+the design carries and the test or run that covers it. Rows are those of
+signoff/lepbridgeamp.toml and its locked limits. "Schematic" means that the covering run
+simulates the hand-written netlists; no block is drawn yet.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A settling model built from gain-1 GBW and p2 has no term for the gain-4 tap pole
+       (15 kOhm with about 0.23 pF at INN) and predicts 1% settling about 18% long.
+     - serious
+     - The model will fit its two-pole loop to the gain-4 loop-gain run at its corner.
+     - Row model_settling. Not built yet; it stands in signoff/pending.
+   * - 2
+     - A gain taken from one bridge state carries the offset: 0.8 mV over 50 mV is 1.6%.
+     - serious
+     - The top bench takes REF - 50 mV and REF + 50 mV at every GAIN code and uses the
+       slope. M3, M4 and M6 are units of one device at one density.
+     - Rows function_typical and function; row offset_sigma.
+   * - 3
+     - The phase-margin equation without Rz gives a small Cc, and then ID1 of about 4 uA
+       and a margin near 50 degrees once the mirror pole and C1 count.
+     - serious
+     - sizing.py solves the Rz form at 73 degrees and takes the larger of that Cc and
+       2 ID1/SR. It reports the slew check ratio. A test reproduces the worked example
+       of the slides, including its check figure of 0.091.
+     - tests/test_sizing.py; rows phase_margin and phase_margin_gains.
+   * - 4
+     - A 10 to 90% slew window reads the linear tail and sits on the limit at ss_hot.
+     - minor
+     - Slew is the slope between 10% and 40% of each edge.
+     - Rows slew_rise and slew_fall; tests of the slope measurement.
+   * - 5
+     - At gain 8 with 3 sigma of offset the output reaches 0.175 and 1.025 V.
+     - minor
+     - Headroom and loop gain are set at those ends.
+     - Row gain_error_gain8, 30 samples at every corner.
+   * - 6
+     - pfet_01v8 needs about 1.25 V of VSG at L = 1 um at ss -40 C, so a plain pair cannot
+       sit at REF = 0.6 V from 1.62 V.
+     - serious
+     - A 480/0.3 um pair a side in weak inversion, its own n-well forward biased by 0.18
+       of the tail voltage from a divider on the common source. The choice is made from
+       the headroom tables in doc/sizing.md.
+     - Bench icmr at every corner (rows input_range_tracking, input_range_tail,
+       input_range_loop_gain and input_range_bandwidth); every row at ss_cold and ff_hot.
+   * - 7
+     - With no current path the IBIAS pin runs towards the source's 10 MOhm limit on a
+       supply ramp and after power-down.
+     - serious
+     - IBIAS drives a self-cascode NMOS diode with both gates on the pin, which conducts
+       with VDD at zero. There is no bias loop.
+     - Top bench from a supply ramp; rows bias_pin and wake.
+   * - 8
+     - Signal gates sized for DC are nearly off at ss -40 C and 1.62 V, which puts a pole
+       inside the loop.
+     - serious
+     - Every signal gate is sized at ss -40 C and 1.62 V. The nfet carries 0.2 to 0.7 V
+       alone, and tap and input gates stay under 1 kOhm, the TEST gate under 200 ohm.
+     - Rows phase_margin, phase_margin_gains and test_buffer_error at ss_cold.
+   * - 9
+     - Doubling M7 but not M6 in buffer mode shifts VGS6 and the offset read in that mode.
+     - minor
+     - M6B is switched in with M7B at the density of M6.
+     - Row offset_read.
+   * - 10
+     - A cascoded sink cannot bias VCP at ss -40 C, and M7 falls into triode.
+     - minor
+     - VCP comes from a 20 kOhm drop and a diode replica of M7C, fed by a plain long
+       nfet with about 0.37 V of room at ss_cold.
+     - Rows gain_error_gain8 and slew_rise at ss_cold.
+   * - 11
+     - The gain line named the OTA gain without the ladder, which halves the second
+       stage gain at ff_hot.
+     - minor
+     - ID6 is set from the second-stage gain into the 80 kOhm ladder.
+     - Row gain_error_gain8; the loop bench prints the loop gain at every gain.
+   * - 12
+     - The 10 ohm REF source carries the ladder current, about -0.09% at gain 8.
+     - minor
+     - Its own line of the error budget; the bench reference is fed through 10 ohm.
+     - Rows gain_error_gain8 and function.
+   * - 13
+     - The noise budget left out flicker noise of M3 and M4.
+     - minor
+     - Flicker is in the budget, and the stretch row is expected to print unmet.
+     - Stretch row input_noise, printed and gating nothing.
+   * - 14
+     - The mirror doublet costs 12 to 14 degrees that a 65 degree equation target ignores.
+     - minor
+     - As finding 3; the loop bench measures the margin with every pole present.
+     - Rows phase_margin and phase_margin_gains.
+   * - 15
+     - Gains 2, 4 and 8 had no stability row, while the gain-2 tap pole costs about
+       20 degrees at ff_cold.
+     - serious
+     - The loop bench runs every gain; Rz puts a zero at twice GBW against the tap pole.
+     - Row phase_margin_gains.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Power-down pulls VBP and VCP up but leaves the NMOS mirror gates on the IBIAS diode,
+       so the mirrors draw about 20 uA from VDD and IDDQ hides defect currents.
+     - serious
+     - In power-down a transmission gate parts the mirror gates from the pin and an nfet
+       grounds them. The input diode stays on the pin.
+     - Row iddq (at most 1 uA, at least -10 nA, every corner).
+   * - A2
+     - No row held the test-mode readings, so a decoder slip or a dead monitor gate passed.
+     - serious
+     - The top bench reads the offset in TM 01 with the bridge away from REF and GAIN 11,
+       and the monitor current with the tester holding TEST at 0.6 V.
+     - Rows offset_read (offset read less the gain-1 offset, within 0.5 mV),
+       monitor_current (9 to 11 uA), iddq and wake.
+   * - A3
+     - The icmr bench reported good tracking at 0.7 V with the tail collapsed.
+     - serious
+     - The bench also measures the tail current, the loop gain and the unity-gain
+       frequency at 0.2, 0.45 and 0.7 V.
+     - Rows input_range_tail, input_range_loop_gain and input_range_bandwidth.
+   * - A4
+     - Upper limits only on signed figures let a low gain, a TEST below OUT or a short
+       model settling time pass.
+     - minor
+     - top.gain_error_pct and testbuf.error_mv are magnitudes, the worst chosen by
+       magnitude. The model's settle_error_pct will be one too.
+     - Tests of gain_error_pct and worst_by_magnitude with a -3% error; the model part
+       is pending.

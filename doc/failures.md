@@ -1,0 +1,51 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, found with one bench at one or more corners (`signoff sim`) on the schematic, with its cause and its fix.
+
+## Slew rate of 7.2 V/us on the rising edge at ss_cold
+
+- **Seen:** slew bench, two-unit tail (20 uA), Cc of 2 pF: 8.4 V/us at tt and 7.2 V/us at ss_cold on the rising edge, against 8 V/us.
+- **Cause:** during a rising edge the tail node follows INN up, and its capacitance (the pair's source junctions, its well and the divider) takes part of the tail current. M4 carried 16 uA instead of about 19 uA in a transient at tt. The MIM capacitance is also 11.5% high at the ss corners.
+- **Fix:** the tail is three bias units (30 uA), and the sizing targets 15 V/us at tt. The rising edge now reads 11.0 V/us at ss_hot, its worst corner.
+
+## Slow falling edge from the forward-biased well
+
+- **Seen:** slew bench at tt, falling edge 8.9 V/us with the well on the divider, 12.2 V/us with the well tied to the tail.
+- **Cause:** the divider (about 110 kOhm seen from the well) cannot move the well with the tail node on a 10 ns input edge.
+- **Fix:** a 0.5 pF MIM unit from the tail node to the well carries the edge.
+
+## Tail current at 0.7 V and ss_cold
+
+- **Seen:** icmr bench at ss_cold, tail current at INP = 0.7 V at 74.5% of its value at 0.45 V with a well fraction of 0.13.
+- **Cause:** about 50 mV are left across M5 at that corner, below the 80 mV a weak-inversion tail wants.
+- **Fix:** a well fraction of 0.18, which the headroom tables choose as the best balance against the low end at ff_hot. The tail then holds 86.5% at 0.7 V. The tables still leave the full range short at both ends, and the icmr rows hold it.
+
+## Phase margin at gain 2 at ff_hot
+
+- **Seen:** loop bench with the three-unit tail and Rz of 1.2 kOhm: 48.5 degrees at gain 2 and 60 degrees at gain 1 at ff_hot.
+- **Cause:** the gain-2 tap (20 kOhm) and the capacitance at INN put a pole near the crossover, and the zero of Rz sat too high to offset it.
+- **Fix:** Rz places the zero at twice GBW (2.56 kOhm). Gain 2 now reads 52.9 degrees and gain 1 67.7 degrees at ff_hot.
+
+## Buffer mode unstable with the tester load
+
+- **Seen:** loop_test bench: 26 to 32 degrees with no buffer-mode parts, 41 degrees at ff_hot with 2 pF of Cc2.
+- **Cause:** 50 pF on TEST behind a gate of tens of ohms brings the second pole down near 5 MHz.
+- **Fix:** M7B and M6B add 50 uA in buffer mode, and Cc2 is solved from the phase-margin equation with the tester load (3.5 pF). The worst corner is now 48.3 degrees at ff_hot.
+
+## First-stage gain of 30 dB with a 0.25 um pair
+
+- **Seen:** open-loop operating point at tt, gm/gds of 35 for the pair at L = 0.25 um, about 30 dB of first-stage gain against the 38 dB of the plan.
+- **Cause:** drain-induced barrier lowering of the short pfet.
+- **Fix:** L = 0.3 um (gm/gds of 50), which the headroom tables still allow with the well bias. The first stage is 31.7 dB by the tables and the gain-8 error meets its row, but its margin at ff_hot is small (-0.94% against -1% at 3 sigma).
+
+## Leakage of the test multiplexer's logic
+
+- **Seen:** block bench of the test multiplexer at ff 125 C: about 2 uA from VDD with 0.15 um logic pfets.
+- **Cause:** subthreshold leakage of short pfets at the fast hot corner.
+- **Fix:** the logic pfets are 0.25 um long; the block now draws about 2 nA there.
+
+## Phase margin read as 335 degrees for an unstable loop
+
+- **Seen:** loop bench with the planted Miller fault: pm_deg = 335, so the row passed.
+- **Cause:** the loop gain's phase rose at crossover (a right-half-plane pole), and the measurement added 180 degrees to a lead.
+- **Fix:** measure.phase_margin reads the phase at crossover as a lag between -360 and 0 degrees, so a lead gives a negative margin. A test with a right-half-plane pole covers it, and the planted fault now reads -24.9 degrees.
