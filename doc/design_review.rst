@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a second
 reading added four cases. Each finding below is stated as its failing case, with the fix
-the design carries and the test or run that covers it. Rows are those of
+the design carries and the test or run that covers it. The figures of the failing cases
+are the reviews' hand calculations; figures of the fixes come from doc/sizing.md (tables)
+or from the run recorded in runs/signoff-schematic.md (schematic). Rows are those of
 signoff/lepbridgeamp.toml and its locked limits. "Schematic" means that the covering run
 simulates the hand-written netlists; no block is drawn yet.
 
@@ -81,7 +83,7 @@ Findings of the plan review
      - A cascoded sink cannot bias VCP at ss -40 C, and M7 falls into triode.
      - minor
      - VCP comes from a 20 kOhm drop and a diode replica of M7C, fed by a plain long
-       nfet with about 0.37 V of room at ss_cold.
+       nfet with about 0.37 V of room at ss_cold by the sizing tables.
      - Rows gain_error_gain8 and slew_rise at ss_cold.
    * - 11
      - The gain line named the OTA gain without the ladder, which halves the second
@@ -141,7 +143,8 @@ Cases of the second reading
      - The icmr bench reported good tracking at 0.7 V with the tail collapsed.
      - serious
      - The bench also measures the tail current, the loop gain and the unity-gain
-       frequency at 0.2, 0.45 and 0.7 V.
+       frequency at 0.2, 0.45 and 0.7 V. The case held: with a well fraction of 0.13 the
+       tail fell to 74.5% at 0.7 V at ss_cold. A well fraction of 0.18 holds 86.5%.
      - Rows input_range_tail, input_range_loop_gain and input_range_bandwidth.
    * - A4
      - Upper limits only on signed figures let a low gain, a TEST below OUT or a short

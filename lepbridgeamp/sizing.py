@@ -158,13 +158,10 @@ def design():
             gm_id = table.at_density(density, "gm_id")
             gain = table.at_density(density, "gm_gds")
             room = headroom(length, width, id1, load_density, 0.0)
-            candidates.append((length, width, gm_id, gain, room))
+            vsg = {corner: Table("pfet_01v8", corner, length).at_density(density, "vgs")
+                   for corner in ("ss_cold", "ff_hot")}
+            candidates.append((length, width, gm_id, gain, vsg, room))
     steps["candidates"] = candidates
-
-    fractions = []
-    for fraction in WELL_FRACTIONS:
-        fractions.append((fraction, headroom(0.3, PAIR_WIDTH_MAX, id1, load_density, fraction)))
-    steps["fractions"] = fractions
 
     # No candidate keeps both margins over the full range, so take the one whose worse margin is largest
     def worst_margin(length, fraction):
@@ -176,6 +173,8 @@ def design():
                for length in PAIR_LENGTHS for fraction in WELL_FRACTIONS]
     margin, pair_length, well_fraction = max(choices)
     steps["worst_margin"] = margin
+    steps["fractions"] = [(fraction, headroom(pair_length, PAIR_WIDTH_MAX, id1, load_density, fraction))
+                          for fraction in WELL_FRACTIONS]
     steps.update(pair_length=pair_length, well_fraction=well_fraction)
     pair_table = Table("pfet_01v8", "tt", pair_length)
     pair_density = id1 / (PAIR_WIDTH_MAX / pair_length)
@@ -278,23 +277,24 @@ def render(steps):
         "common source. Tail room is VDD - INP - VSG1 at ss_cold; pair room is "
         "INP + VSG1 - VGS3 - 2/(gm/ID) at ff_hot, which must stay above 50 mV.",
         "",
-        "| L (um) | W a side (um) | gm/ID tt | gm/gds tt | tail room 0.65 V (mV) | tail room 0.7 V (mV) "
-        "| pair room 0.25 V (mV) | pair room 0.2 V (mV) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| L (um) | W a side (um) | VSG ss_cold (V) | VSG ff_hot (V) | gm/ID tt | gm/gds tt "
+        "| tail room 0.65 V (mV) | tail room 0.7 V (mV) | pair room 0.25 V (mV) | pair room 0.2 V (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for length, width, gm_id, gain, room in steps["candidates"]:
-        lines.append(f"| {length:g} | {width:g} | {gm_id:.1f} | {gain:.0f} | "
+    for length, width, gm_id, gain, vsg, room in steps["candidates"]:
+        lines.append(f"| {length:g} | {width:g} | {vsg['ss_cold']:.3f} | {vsg['ff_hot']:.3f} | "
+                     f"{gm_id:.1f} | {gain:.0f} | "
                      f"{millivolts(room['tail_0.65'][0])} | {millivolts(room['tail_0.7'][0])} | "
                      f"{millivolts(room['pair_0.25'][0])} | {millivolts(room['pair_0.2'][0])} |")
     lines += [
         "",
         f"We take W = {PAIR_WIDTH_MAX:g} um a side, because a wider pair loads INN and moves the "
-        "gain-2 tap pole (20 kOhm) towards the loop's crossover. No length passes the tail room "
-        "at 0.65 V with the bodies on the common source, so the pair's n-well is forward biased "
+        "gain-2 tap pole (20 kOhm) towards the loop's crossover. At that width no length leaves "
+        f"{millivolts(HEADROOM_TAIL)} mV of tail room at 0.65 V with the bodies on the common source, so the pair's n-well is forward biased "
         "by a fraction of the tail voltage from a divider on the common source. The divider "
         "lowers the bias where the tail voltage is low (the low end at ff_hot), where the pair "
-        "needs a high VSG. The next table gives the room at "
-        "L = 0.3 um against that fraction (forward bias in brackets).",
+        f"needs a high VSG. The next table gives the room at L = {steps['pair_length']:g} um "
+        "against that fraction (forward bias in brackets).",
         "",
         "| well fraction | tail room 0.65 V | tail room 0.7 V | pair room 0.25 V | pair room 0.2 V |",
         "|---|---|---|---|---|",

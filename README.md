@@ -96,7 +96,7 @@ The project needs these tools on the machine:
 | `make gmid`, `make sizing` | the tables alone, or the sizing report |
 | `signoff sim signoff/lepbridgeamp.toml BENCH --corner CORNER` | one bench at one corner, while designing |
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. On 8 cores the whole run takes a few minutes.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. In a clean clone on 8 cores `make check` took 75 s.
 
 ## Repository
 

@@ -8,22 +8,22 @@ The OTA is sized by the gm/ID method, following the Design Guideline of the slid
 
 The PMOS pair must sit at REF = 0.6 V with VDD = 1.62 V at ss -40 C, and M1 must stay saturated at the bottom of the input range at ff 125 C, where VSG is lowest. The table gives each candidate at ID1 = 15 uA with its bodies on the common source. Tail room is VDD - INP - VSG1 at ss_cold; pair room is INP + VSG1 - VGS3 - 2/(gm/ID) at ff_hot, which must stay above 50 mV.
 
-| L (um) | W a side (um) | gm/ID tt | gm/gds tt | tail room 0.65 V (mV) | tail room 0.7 V (mV) | pair room 0.25 V (mV) | pair room 0.2 V (mV) |
-|---|---|---|---|---|---|---|---|
-| 0.25 | 240 | 16.0 | 33 | 28 | -22 | 61 | 11 |
-| 0.25 | 480 | 16.8 | 34 | 64 | 14 | 25 | -25 |
-| 0.25 | 960 | 17.9 | 36 | 100 | 50 | -9 | -59 |
-| 0.3 | 240 | 16.4 | 50 | -23 | -73 | 126 | 76 |
-| 0.3 | 480 | 16.9 | 49 | 11 | -39 | 90 | 40 |
-| 0.3 | 960 | 17.8 | 51 | 46 | -4 | 56 | 6 |
-| 0.35 | 240 | 16.7 | 62 | -48 | -98 | 169 | 119 |
-| 0.35 | 480 | 17.1 | 61 | -14 | -64 | 133 | 83 |
-| 0.35 | 960 | 17.9 | 62 | 20 | -30 | 99 | 49 |
-| 0.5 | 240 | 17.3 | 149 | -88 | -138 | 244 | 194 |
-| 0.5 | 480 | 17.5 | 149 | -56 | -106 | 207 | 157 |
-| 0.5 | 960 | 18.0 | 150 | -23 | -73 | 172 | 122 |
+| L (um) | W a side (um) | VSG ss_cold (V) | VSG ff_hot (V) | gm/ID tt | gm/gds tt | tail room 0.65 V (mV) | tail room 0.7 V (mV) | pair room 0.25 V (mV) | pair room 0.2 V (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.25 | 240 | 0.942 | 0.502 | 16.0 | 33 | 28 | -22 | 61 | 11 |
+| 0.25 | 480 | 0.906 | 0.456 | 16.8 | 34 | 64 | 14 | 25 | -25 |
+| 0.25 | 960 | 0.870 | 0.414 | 17.9 | 36 | 100 | 50 | -9 | -59 |
+| 0.3 | 240 | 0.993 | 0.564 | 16.4 | 50 | -23 | -73 | 126 | 76 |
+| 0.3 | 480 | 0.959 | 0.519 | 16.9 | 49 | 11 | -39 | 90 | 40 |
+| 0.3 | 960 | 0.924 | 0.477 | 17.8 | 51 | 46 | -4 | 56 | 6 |
+| 0.35 | 240 | 1.018 | 0.607 | 16.7 | 62 | -48 | -98 | 169 | 119 |
+| 0.35 | 480 | 0.984 | 0.562 | 17.1 | 61 | -14 | -64 | 133 | 83 |
+| 0.35 | 960 | 0.950 | 0.520 | 17.9 | 62 | 20 | -30 | 99 | 49 |
+| 0.5 | 240 | 1.058 | 0.680 | 17.3 | 149 | -88 | -138 | 244 | 194 |
+| 0.5 | 480 | 1.026 | 0.636 | 17.5 | 149 | -56 | -106 | 207 | 157 |
+| 0.5 | 960 | 0.993 | 0.594 | 18.0 | 150 | -23 | -73 | 172 | 122 |
 
-We take W = 480 um a side, because a wider pair loads INN and moves the gain-2 tap pole (20 kOhm) towards the loop's crossover. No length passes the tail room at 0.65 V with the bodies on the common source, so the pair's n-well is forward biased by a fraction of the tail voltage from a divider on the common source. The divider lowers the bias where the tail voltage is low (the low end at ff_hot), where the pair needs a high VSG. The next table gives the room at L = 0.3 um against that fraction (forward bias in brackets).
+We take W = 480 um a side, because a wider pair loads INN and moves the gain-2 tap pole (20 kOhm) towards the loop's crossover. At that width no length leaves 80 mV of tail room at 0.65 V with the bodies on the common source, so the pair's n-well is forward biased by a fraction of the tail voltage from a divider on the common source. The divider lowers the bias where the tail voltage is low (the low end at ff_hot), where the pair needs a high VSG. The next table gives the room at L = 0.3 um against that fraction (forward bias in brackets).
 
 | well fraction | tail room 0.65 V | tail room 0.7 V | pair room 0.25 V | pair room 0.2 V |
 |---|---|---|---|---|
