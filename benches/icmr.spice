@@ -10,7 +10,8 @@ vtm0 tm0_drive 0 0
 vgain1 gain1_drive 0 0
 vgain0 gain0_drive 0 0
 
-* The tail current is read from the schematic's own devices
+* The tail current is read from the schematic's own devices. The three levels of
+* the probe runs are read back by the post script.
 .control
 save v(out) v(inp) v(fb) v(inn) i(vprobe) @m.xota.xm5_1.msky130_fd_pr__pfet_01v8[id] @m.xota.xm5_2.msky130_fd_pr__pfet_01v8[id] @m.xota.xm5_3.msky130_fd_pr__pfet_01v8[id]
 dc vbridge 0.2 0.7 0.01

@@ -41,7 +41,7 @@ def _read_header(blob, position, path):
             raise RawFileError(f"{path}: header ends before its data section")
         line = blob[position:end].decode("ascii", errors="replace").rstrip("\r")
         position = end + 1
-        key, _, value = line.partition(":")
+        key, separator, value = line.partition(":")
         key = key.strip().lower()
         if key in ("binary", "values"):
             return fields, variables, key, position
@@ -59,7 +59,7 @@ def _read_header(blob, position, path):
             continue
         if not line.strip():
             continue
-        if not _:
+        if not separator:
             raise RawFileError(f"{path}: unreadable header line {line!r}")
         fields[key] = value.strip()
 
@@ -164,7 +164,7 @@ def read(path):
         plot = Plot(fields.get("title", ""), fields["plotname"], fields["flags"], variables)
         for index, name in enumerate(variables):
             column = table[:, index]
-            if is_complex and name in (variables[0],) and not np.any(column.imag):
+            if is_complex and index == 0 and not np.any(column.imag):
                 column = column.real
             plot.data[name] = column
         plots.append(plot)

@@ -11,26 +11,21 @@ REPORT = ROOT / "doc" / "sizing.md"
 
 # SPECIFICATION
 VDD_MIN = 1.62
-SR_MIN = 8e6                 # V/s, both edges, every corner
-UGB_MIN = 8e6                # Hz
-PM_MIN = 55.0                # degrees at gain 1
-PM_TEST_MIN = 45.0           # degrees in buffer test mode
 INPUT_ROWS = (0.25, 0.65)    # V, input range of the rows
 INPUT_RANGE = (0.2, 0.7)     # V, full input range
 OUT_LOW = 0.175              # V, gain-8 swing with 3 sigma offset
-C_OUT = 2e-12
 C_TESTER = 50e-12
 R_LADDER = 80e3              # eight 10 kOhm units from OUT to REF
 
 # PLAN CHOICES
-C_LOAD = 2.3e-12             # 2 pF, ladder, TEST gate, wiring
+C_LOAD = 2.3e-12             # 2 pF on OUT, ladder, TEST gate, wiring
 C_LOAD_TEST = C_LOAD + C_TESTER
 SR_TARGET = 15e6             # V/s at tt, see the targets table for its margins
 GBW_TARGET = 20e6            # Hz at tt
 PM_EQUATION = 73.0           # degrees, the equation omits the mirror pole, C1 and the tap pole
 PM_EQUATION_TEST = 47.0      # degrees, buffer mode row plus 2
 GM_ID_6 = 19.0               # 1/V, M3 and M6 in weak inversion for the least VGS3
-LOOP_GAIN_DB = 70.0          # OTA gain with the ladder, at both swing ends
+SECOND_STAGE_DB = 38.0       # second-stage gain into the ladder, the first stage gives the rest
 BIAS_UNIT_CURRENT = 10e-6    # A, the bench current
 ZERO_OVER_GBW = 2.0          # LHP zero of Rz and Cc, in units of GBW
 VSD7 = 0.2                   # V, set by the VCP resistor
@@ -141,7 +136,9 @@ def design():
     # Step 3 first: the bench current sets the units, the ladder sets ID6
     tail = 3 * BIAS_UNIT_CURRENT
     id1 = tail / 2
-    gm6_needed = 10 ** (38 / 20) / R_LADDER / (1 - 10 ** (38 / 20) / 200)
+    second_stage = 10 ** (SECOND_STAGE_DB / 20)
+    m6_gain = Table("nfet_01v8", "tt", NFET_LOAD_L).at_gm_id(GM_ID_6, "gm_gds")
+    gm6_needed = second_stage / R_LADDER / (1 - second_stage / m6_gain)
     id6 = BIAS_UNIT_CURRENT * math.ceil(gm6_needed / GM_ID_6 / BIAS_UNIT_CURRENT)
     steps.update(id1=id1, id6=id6, ratio=id1 / id6, gm6_needed=gm6_needed)
 
@@ -330,7 +327,7 @@ def render(steps):
         f"{millivolts(steps['vdsat6'])} mV at ss_hot against OUT = {OUT_LOW} V |",
         f"| 2 | k = (gm1/ID1)/(gm6/ID6) | {steps['k']:.3f} | |",
         f"| 3 | ID1 | {steps['id1'] * 1e6:.0f} uA | three 10 uA bias units in the tail |",
-        f"| 3 | ID6 | {steps['id6'] * 1e6:.0f} uA | second stage of 38 dB into the {R_LADDER / 1e3:.0f} kOhm "
+        f"| 3 | ID6 | {steps['id6'] * 1e6:.0f} uA | second stage of {SECOND_STAGE_DB:g} dB into the {R_LADDER / 1e3:.0f} kOhm "
         f"ladder needs gm6 of {steps['gm6_needed'] * 1e3:.2f} mS |",
         f"| 3 | ID1/ID6 | {steps['ratio']:.3f} | |",
         f"| 4 | Cc from the phase-margin equation, Rz form, {PM_EQUATION:g} deg | "

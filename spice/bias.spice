@@ -2,7 +2,7 @@
 
 * INPUT DIODE
 * Both gates sit on the pin, so the bench current finds a path to VSS even with VDD at 0
-xin_top IBIAS IBIAS in_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ self-cascode top, 8x the bottom's W/L
+xin_top IBIAS IBIAS in_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ self-cascode top, 16x the bottom's W/L
 xin_bot in_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pin near 1.0 V at every corner
 
 * MIRROR GATE SWITCH

@@ -98,7 +98,7 @@ xm6b_10 OUT buffer_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=
 xbuffer_p_on_n VBP BUF buffer_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries no current
 xbuffer_p_on_p VBP BUF_B buffer_p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ passes VBP near 0.5 V at 1.62 V
 xbuffer_p_off buffer_p BUF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer_n_on_n first BUF buffer_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ kOhm gate into 80 fF, pole far above 5 MHz
+xbuffer_n_on_n first BUF buffer_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few kOhm into the gates of M6B, pole far above the 5 MHz crossover
 xbuffer_n_on_p first BUF_B buffer_n VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuffer_n_off buffer_n BUF_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrz2 OUT zero2 VSS sky130_fd_pr__res_high_po w=2.85 l=21.2  $ same zero as Rz

@@ -57,7 +57,7 @@ Figures from the run recorded in runs/signoff-schematic.md (`signoff run signoff
 | iddq | -10 nA to 1 uA | 2.9 nA | 133 nA (ff_hot) | met |
 | wake | at most 10 us | 1.7 us | 2.2 us (ss_cold) | met |
 
-The gain-8 error keeps only 0.06% of margin at ff_hot, where finite loop gain and ladder mismatch add up. The noise bench's device contributions at tt (ngspice .noise at 100 kHz) put about 46 of the 48 nV/rtHz in the flicker noise of the mirror M3/M4, whose units are small and in weak inversion for headroom, so the stretch row prints unmet.
+The gain-8 error keeps only 0.06% of margin at ff_hot, where finite loop gain and ladder mismatch add up. The noise bench's device contributions at tt (ngspice .noise at 100 kHz, schematic) put about 46 of the 48 nV/rtHz in the flicker noise of the mirror M3/M4, whose units are small and in weak inversion for headroom, so the stretch row prints unmet.
 
 ## Pins
 
@@ -96,7 +96,7 @@ The project needs these tools on the machine:
 | `make gmid`, `make sizing` | the tables alone, or the sizing report |
 | `signoff sim signoff/lepbridgeamp.toml BENCH --corner CORNER` | one bench at one corner, while designing |
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. In a clean clone on 8 cores `make check` took 75 s.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. In two runs in a clean clone on 8 cores `make check` took 75 s and 66 s.
 
 ## Repository
 

@@ -45,7 +45,7 @@ No pair keeps 80 mV of tail room at 0.7 V and 50 mV of pair room at 0.2 V, so th
 | 2 | gm6/ID6 | 19 | weak inversion, so VGS3 = VGS6 is low at ff_hot; VDSsat6 129 mV at ss_hot against OUT = 0.175 V |
 | 2 | k = (gm1/ID1)/(gm6/ID6) | 0.889 | |
 | 3 | ID1 | 15 uA | three 10 uA bias units in the tail |
-| 3 | ID6 | 90 uA | second stage of 38 dB into the 80 kOhm ladder needs gm6 of 1.65 mS |
+| 3 | ID6 | 90 uA | second stage of 38 dB into the 80 kOhm ladder needs gm6 of 1.68 mS |
 | 3 | ID1/ID6 | 0.167 | |
 | 4 | Cc from the phase-margin equation, Rz form, 73 deg | 1.11 pF | least Cc for stability, CL = 2.3 pF |
 | 4 | Cc = 2 ID1/SR | 2.00 pF | slew target |
