@@ -1,17 +1,19 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := top loop loop_test slew gain8 offset testbuf supply psrr noise icmr
+BENCHES := top loop loop_test slew gain8 offset testbuf supply psrr noise icmr well_pnp
 TABLES := build/gmid/nfet_01v8_tt.npz
+BLOCKS := ota ladder
+LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all packages gmid sizing typical check test signoff clean
+.PHONY: all packages gmid sizing typical layout pictures crossings ladder-choice check test signoff clean
 
 all: sizing typical
 
 # PYTHON PACKAGES
 # numpy comes with the machine's Python; scipy and pytest are fetched once if missing
 packages:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest
+	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest klayout
 
 # GM/ID TABLES AND SIZING
 gmid: $(TABLES)
@@ -32,8 +34,27 @@ build/typical/%.done: spice/*.spice benches/%.spice benches/include/*.spice lepb
 	signoff sim signoff/lepbridgeamp.toml $* --corner tt --out build/typical/$*
 	@touch $@
 
+# LAYOUT
+# One klayout.db script a drawn block; the GDS stays in build/gds
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/$*.py
+
+pictures: layout
+	$(PYTHON) layout/picture.py $(BLOCKS)
+
+# RECORDED SWEEPS
+# Longer than CI wants; each writes its record in runs/
+crossings: layout
+	$(PYTHON) -m lepbridgeamp.crossings
+
+ladder-choice:
+	$(PYTHON) -m lepbridgeamp.ladder_choice
+
 # CHECKS
-check: test signoff
+check: layout test signoff
 
 test: packages gmid
 	$(PYTHON) -m pytest -q tests

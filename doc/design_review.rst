@@ -154,3 +154,95 @@ Cases of the second reading
        magnitude. The model's settle_error_pct will be one too.
      - Tests of gain_error_pct and worst_by_magnitude with a -3% error; the model part
        is pending.
+
+Findings of the review of the first cut
+---------------------------------------
+
+A review of the first cut read its netlists and the waveforms of the top bench at tt, ss_cold
+and ff_hot, and a further reading set the margin and layout plan against the netlists, the
+benches and the sign-off rules. Figures of the fixes name their run; "schematic" and
+"extracted" say which netlist the run simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The gain-8 error kept 6% of margin: -0.94% at ff_hot (mean and 3 sigma), from about
+       48 dB of loop gain, the REF drop and a ladder sigma of 0.136%. The drawing cannot add
+       DC gain.
+     - serious
+     - The ladder is eight 20 kOhm units, each two 10 kOhm halves, with 1 pF across each unit
+       (finding 19). The second stage gains about 3 dB, the REF drop halves and the ladder
+       sigma falls to about 0.09%. The choice and its figures are in doc/sizing.md, section
+       Ladder.
+     - Row gain_error_gain8 at every corner, 30 samples, schematic and extracted
+       (runs/ladder-choice.csv; runs/signoff-extracted.md).
+   * - 17
+     - The buffer-mode phase margin was 48.3 degrees at ff_hot, and the TEST and OUT routes
+       add capacitance on the 50 pF path.
+     - serious
+     - Cc2 is solved from the phase-margin equation at 55 degrees (the row plus 10) and grows
+       from seven to ten 0.5 pF units.
+     - Row phase_margin_test_buffer at every corner, extracted (runs/signoff-extracted.md).
+   * - 18
+     - The icmr bench read the tail current by schematic device names, which extraction
+       renumbers, and benches/include/open_loop.spice left out the route loads between blocks.
+     - serious
+     - The OTA has its own supply source in the open-loop fixture. The icmr bench takes the
+       tail's loss over the input range from the OTA's supply current and scales it by the
+       monitor current of one tail unit in TM 10, read at TEST. The route loads moved from the
+       block schematics into the top cell, and open_loop.spice carries the same loads.
+     - Rows input_range_tracking, input_range_tail, input_range_loop_gain and
+       input_range_bandwidth at every corner, on the extracted OTA; row phase_margin_gains.
+   * - 19
+     - Four times the ladder area, or 20 kOhm units, adds substrate capacitance and tap
+       resistance, and the gain-2 margin falls below 45 degrees (44.2 degrees at ff_hot for
+       four times the area, runs/ladder-choice.csv).
+     - serious
+     - Every candidate was run with gain8 and loop together at ff_cold and ff_hot. The chosen
+       ladder carries an equal MIM across each unit, 3.3 times a unit's substrate and INN
+       capacitance, which keeps the divider's ratio flat with frequency.
+     - Rows gain_error_gain8 and phase_margin_gains; doc/sizing.md, section Ladder.
+   * - 20
+     - Eight single units cannot put R1 at the centre of the row.
+     - minor
+     - Every unit is two identical halves, and the halves of unit Rk sit at positions 8 - k and
+       7 + k of sixteen, so a linear gradient cancels at every gain.
+     - Extracted row gain_error_gain8; layout/ladder.py; doc/sizing.md.
+   * - 21
+     - Capacitance-only extraction hides wire resistance in the ratio path; 10 ohm in series
+       with a 10 kOhm R1 is -0.09% at gain 8.
+     - serious
+     - Straps in the current path are met1 or wider, with no li1 jumper, and every half has
+       the same heads. Each strap in R1's path and the REF route are estimated by hand in
+       doc/sizing.md, and the gain budget carries them. With 20 kOhm units an ohm in series
+       with R1 is -0.0044%.
+     - Extracted row gain_error_gain8; doc/sizing.md, section Ladder.
+   * - 22
+     - LVS fails on a dummy that shares a signal diffusion with its gate on a rail, and on a
+       port that no device uses (PD_B of the OTA).
+     - serious
+     - Every dummy has all its terminals on one net, so LVS drops it. PD_B left the OTA's
+       ports.
+     - LVS of signoff/ota.toml and signoff/ladder.toml.
+   * - 23
+     - The forward-biased pair well with the p+ sources and the substrate is a vertical PNP
+       whose collector current leaves the tail.
+     - minor
+     - A bench outside the signal path (benches/well_pnp.spice) copies the tail and well
+       voltages at INP = 0.7 V onto the kit's pnp_05v5, 24 emitters of 3.4 x 3.4 um for the
+       pair's 278 um^2 of sources. It draws 0.29 nA at ff_hot (schematic, runs/well-pnp.md),
+       about 0.001% of the tail, so the well fraction stays.
+     - Row well_pnp_collector (at most 600 nA, 2% of the tail) at every corner.
+   * - 24
+     - The Miller capacitors put their met3 bottom plate on the first-stage output.
+     - minor
+     - Cc, Cc2 and the well bypass have their bottom plates on the low-impedance side (the Rz
+       and Rz2 side, the tail), and the ladder's MIMs on the REF side of each unit.
+     - Extracted rows phase_margin and phase_margin_test_buffer.

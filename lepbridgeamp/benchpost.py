@@ -78,23 +78,45 @@ def noise():
 
 # ICMR
 LEVELS = (0.2, 0.45, 0.7)
+TAIL_UNITS = 3               # bias units in the tail, each a copy of the monitor replica
+
+
+def tail_share(level, supply, monitor, ends):
+    """Tail current at each end against its value at 0.45 V, from the OTA's supply current.
+
+    Everything else that the OTA draws from VDD is a cascoded source, so a change of its
+    supply current over the input range is the tail's. The tail at 0.45 V is taken as
+    TAIL_UNITS copies of the monitor current.
+    """
+    if monitor <= 0:
+        raise measure.MeasureError("the monitor current must be positive")
+    drawn = np.abs(np.asarray(supply, dtype=float))
+    reference = float(np.interp(0.45, level, drawn))
+    tail = TAIL_UNITS * monitor
+    return [100 * (tail - (reference - float(np.interp(at, level, drawn)))) / tail for at in ends]
 
 
 def icmr():
     plots = rawfile.read(run_folder() / "icmr.raw")
-    sweep, probes = plots[0], plots[1:]
+    if len(plots) != 2 + 2 * len(LEVELS):
+        raise SystemExit(f"benchpost icmr: expected {2 + 2 * len(LEVELS)} plots, found {len(plots)}")
+    sweep, probes, monitor = plots[0], plots[1:-1], plots[-1]
     level = sweep["v(v-sweep)"]
     error = sweep["v(out)"] - sweep["v(inp)"]
     center = float(np.interp(0.45, level, error))
     report("track_error_mv", 1000 * float(np.max(np.abs(error - center))))
-    tail = np.abs(sweep["tail"])
-    reference = float(np.interp(0.45, level, tail))
-    ends = [float(np.interp(at, level, tail)) for at in (LEVELS[0], LEVELS[-1])]
-    report("tail_min_pct", 100 * min(ends) / reference)
+    # ngspice names the vector by the type of its expression, a current or a plain number
+    names = [name for name in ("monitor", "i(monitor)") if name in monitor]
+    if len(names) != 1:
+        raise SystemExit("benchpost icmr: the monitor operating point has no monitor vector")
+    monitor_current = float(np.real(monitor[names[0]][0]))
+    report("monitor_ua", 1e6 * monitor_current)
+    shares = tail_share(level, sweep["i(supply)"], monitor_current, (LEVELS[0], LEVELS[-1]))
+    report("tail_020_pct", shares[0])
+    report("tail_070_pct", shares[1])
+    report("tail_min_pct", min(shares))
 
     gains = loop_gains_of(probes)
-    if len(gains) != len(LEVELS):
-        raise SystemExit(f"benchpost icmr: expected {len(LEVELS)} probe pairs, found {len(gains)}")
     loop_db, unity = [], []
     for at, (frequency, loop_gain) in zip(LEVELS, gains):
         loop_db.append(measure.magnitude_db_at(frequency, loop_gain, 10.0))

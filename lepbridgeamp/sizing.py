@@ -1,4 +1,5 @@
 import argparse
+import csv
 import math
 import pathlib
 import sys
@@ -8,6 +9,7 @@ from lepbridgeamp.gmid import TABLES, Table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REPORT = ROOT / "doc" / "sizing.md"
+LADDER_CHOICE = ROOT / "runs" / "ladder-choice.csv"
 
 # SPECIFICATION
 VDD_MIN = 1.62
@@ -15,7 +17,7 @@ INPUT_ROWS = (0.25, 0.65)    # V, input range of the rows
 INPUT_RANGE = (0.2, 0.7)     # V, full input range
 OUT_LOW = 0.175              # V, gain-8 swing with 3 sigma offset
 C_TESTER = 50e-12
-R_LADDER = 80e3              # eight 10 kOhm units from OUT to REF
+R_LADDER = 160e3             # eight 20 kOhm units from OUT to REF
 
 # PLAN CHOICES
 C_LOAD = 2.3e-12             # 2 pF on OUT, ladder, TEST gate, wiring
@@ -23,9 +25,9 @@ C_LOAD_TEST = C_LOAD + C_TESTER
 SR_TARGET = 15e6             # V/s at tt, see the targets table for its margins
 GBW_TARGET = 20e6            # Hz at tt
 PM_EQUATION = 73.0           # degrees, the equation omits the mirror pole, C1 and the tap pole
-PM_EQUATION_TEST = 47.0      # degrees, buffer mode row plus 2
+PM_EQUATION_TEST = 55.0      # degrees, buffer-mode row plus 10 for the routes that extraction adds
 GM_ID_6 = 19.0               # 1/V, M3 and M6 in weak inversion for the least VGS3
-SECOND_STAGE_DB = 38.0       # second-stage gain into the ladder, the first stage gives the rest
+SECOND_STAGE_DB = 41.0       # second-stage gain into the ladder, so both stages reach the 70 dB line
 BIAS_UNIT_CURRENT = 10e-6    # A, the bench current
 ZERO_OVER_GBW = 2.0          # LHP zero of Rz and Cc, in units of GBW
 VSD7 = 0.2                   # V, set by the VCP resistor
@@ -33,6 +35,17 @@ UNIT_CAP = 0.5e-12           # F, one cap_mim_m3_1 unit
 HEADROOM_TAIL = 0.08         # V, least VSD5 for a weak-inversion tail at -40 C
 HEADROOM_PAIR = 0.05         # V, margin over VDSsat of M1
 WELL_DIVIDER = 1e6           # ohm, from the tail node to VSS
+WELL_SEGMENTS = 11           # equal straight segments, joined in metal
+
+# LADDER
+LADDER_HALF = (2.85, 86.5)   # um, res_high_po body of a 10 kOhm half, two halves a unit
+LADDER_MIM = 22.2            # um, side of the MIM across each unit
+BODY_MISMATCH = 0.0206       # res_high_po body, relative sigma times sqrt(w l) in um
+HEAD_MISMATCH = 0.063        # res_high_po head, relative sigma of the head times sqrt(w) in um
+SUBSTRATE_CAP = 0.106e-15    # F/um^2, res_high_po body to the substrate
+MIM_DENSITY = 2.0e-15        # F/um^2, cap_mim_m3_1
+C_INN = 0.25e-12             # F, pair gates and routes at INN
+R_REF_SOURCE = 10.0          # ohm, bench reference
 
 # CANDIDATES
 PAIR_LENGTHS = (0.25, 0.3, 0.35, 0.5)
@@ -172,7 +185,8 @@ def design():
     steps["worst_margin"] = margin
     steps["fractions"] = [(fraction, headroom(pair_length, PAIR_WIDTH_MAX, id1, load_density, fraction))
                           for fraction in WELL_FRACTIONS]
-    steps.update(pair_length=pair_length, well_fraction=well_fraction)
+    steps.update(pair_length=pair_length, well_fraction=well_fraction,
+                 well_taps=int(round(well_fraction * WELL_SEGMENTS)))
     pair_table = Table("pfet_01v8", "tt", pair_length)
     pair_density = id1 / (PAIR_WIDTH_MAX / pair_length)
     gm_id_pair = pair_table.at_density(pair_density, "gm_id")
@@ -242,6 +256,35 @@ def design():
     second = gm6 / (1 / R_LADDER + gm6 / gain_load)
     steps.update(first_stage_db=20 * math.log10(first), second_stage_db=20 * math.log10(second))
     return steps
+
+
+# LADDER
+def ladder():
+    width, length = LADDER_HALF
+    head = 345.8 / (width + 0.1558)
+    half = 325.0 * (length + 0.247) / width + head
+    half_sigma = math.hypot(BODY_MISMATCH * (half - head) / math.sqrt(width * length),
+                            HEAD_MISMATCH * head / math.sqrt(width))
+    unit_sigma = math.sqrt(2) * half_sigma / (2 * half)
+    # gain 8 is the total over R1, so its relative error is (dR_rest - 7 dR1)/8R
+    gain8_sigma = math.sqrt(7 + 49) / 8 * unit_sigma
+    return {
+        "half": half, "unit": 2 * half, "unit_sigma": unit_sigma, "gain8_sigma": gain8_sigma,
+        "substrate": SUBSTRATE_CAP * 2 * width * length,
+        "mim": MIM_DENSITY * LADDER_MIM ** 2,
+        "ref_drop": -7 * R_REF_SOURCE / (16 * half),
+        "per_ohm_r1": -7 / 8 / (2 * half),
+    }
+
+
+def ladder_candidates():
+    if not LADDER_CHOICE.is_file():
+        raise SystemExit(f"sizing: {LADDER_CHOICE} is missing; run 'make ladder-choice'")
+    with open(LADDER_CHOICE, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"sizing: {LADDER_CHOICE} holds no candidate")
+    return rows
 
 
 # REPORT
@@ -360,12 +403,11 @@ def render(steps):
         "| resistor | value | res_high_po w/l (um) | reason |",
         "|---|---|---|---|",
         f"| Rz | {steps['rz'] / 1e3:.2f} kOhm | 2.85/{poly_length(steps['rz'], 2.85):.1f} | step 5 |",
-        f"| well divider, top | {WELL_DIVIDER * steps['well_fraction'] / 1e3:.0f} kOhm | "
-        f"0.35/{poly_length(WELL_DIVIDER * steps['well_fraction'], 0.35):.0f} | "
-        f"well fraction {steps['well_fraction']:g} of {WELL_DIVIDER / 1e6:g} MOhm |",
-        f"| well divider, bottom | {WELL_DIVIDER * (1 - steps['well_fraction']) / 1e3:.0f} kOhm | "
-        f"0.35/{poly_length(WELL_DIVIDER * (1 - steps['well_fraction']), 0.35):.0f} | "
-        "draws about 1.3 uA from the tail |",
+        f"| well divider | {WELL_DIVIDER / WELL_SEGMENTS / 1e3:.0f} kOhm a segment | "
+        f"0.35/{poly_length(WELL_DIVIDER / WELL_SEGMENTS, 0.35):.0f} | "
+        f"{steps['well_taps']} of {WELL_SEGMENTS} segments above the well, a fraction of "
+        f"{steps['well_taps'] / WELL_SEGMENTS:.3f} for the chosen {steps['well_fraction']:g}; "
+        "about 1.3 uA from the tail |",
         f"| VCP drop | {VSD7 / BIAS_UNIT_CURRENT / 1e3:.0f} kOhm | "
         f"2.85/{poly_length(VSD7 / BIAS_UNIT_CURRENT, 2.85):.0f} | VSD7 = {VSD7:g} V at 10 uA |",
     ]
@@ -381,9 +423,58 @@ def render(steps):
         + f". VCP is VDD - {VSD7:g} V - VSG7C, which leaves "
         f"{millivolts(steps['vcp']['ss_cold'])} mV for its plain NMOS sink at ss_cold.",
         "",
-        "## Worked example of the slides",
+    ]
+    figures = ladder()
+    lines += [
+        "## Ladder",
+        "",
+        "The first cut's ladder of eight 10 kOhm units left the gain-8 error at -0.94% (mean and 3 sigma) "
+        "at ff_hot, with about 48 dB of loop gain and a ladder sigma of 0.136%. Extraction adds "
+        "capacitance and never DC gain, so the margin has to come from the ladder. Every candidate "
+        "below was run with gain8 (30 samples) at ff_hot and loop at ff_cold and ff_hot, with the other "
+        "blocks as they are now; the figures are from runs/ladder-choice.csv (`make ladder-choice`, "
+        "schematic).",
+        "",
+        "| candidate | unit (kOhm) | body a unit (um^2) | MIM across a unit (um) | gain-8 error ff_hot (%) "
+        "| gains 2, 4, 8 PM ff_cold (deg) | gains 2, 4, 8 PM ff_hot (deg) | gain-1 PM ff_hot (deg) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in ladder_candidates():
+        mim = float(row["mim_um"])
+        lines.append(f"| {row['candidate']} | {row['unit_kohm']} | {row['body_um2']} | "
+                     f"{'none' if mim == 0 else f'{mim:g}'} | {float(row['gain_error_gain8_ff_hot']):.2f} | "
+                     f"{float(row['phase_margin_gains_ff_cold']):.1f} | "
+                     f"{float(row['phase_margin_gains_ff_hot']):.1f} | {float(row['phase_margin_ff_hot']):.1f} |")
+    lines += [
+        "",
+        "Four times the area alone halves the sigma but adds substrate capacitance along the ladder, "
+        "and the gain-2 margin falls under its 45 deg row. A MIM across each unit makes the divider's "
+        "ratio nearly flat with frequency, which takes the tap pole and the ladder's own delay out of "
+        "the loop as long as the MIM dominates the substrate and INN capacitance. We take 20 kOhm units "
+        "made of two 10 kOhm halves with 1 pF across each unit. The larger ladder raises the second "
+        "stage's gain by about 3 dB and halves the REF drop, the halves keep every unit's heads "
+        "identical and let the row sit in common centroid, and the MIM leaves the gain-2 margin above "
+        "the first cut's.",
+        "",
+        "| quantity | value | from |",
+        "|---|---|---|",
+        f"| half | {figures['half'] / 1e3:.2f} kOhm, {LADDER_HALF[0]:g}/{LADDER_HALF[1]:g} um | "
+        "body and head sheet resistance at tt |",
+        f"| unit sigma | {100 * figures['unit_sigma']:.3f}% | kit body and head mismatch, two halves |",
+        f"| gain-8 sigma from the ladder | {100 * figures['gain8_sigma']:.3f}% | (dR_rest - 7 dR1)/8R |",
+        f"| substrate capacitance a unit | {figures['substrate'] * 1e15:.0f} fF | body area |",
+        f"| MIM across a unit | {figures['mim'] * 1e12:.2f} pF | {LADDER_MIM:g} um square, "
+        f"{figures['mim'] / (figures['substrate'] + C_INN):.1f} times a unit's substrate and INN capacitance |",
+        f"| REF source drop | {100 * figures['ref_drop']:.3f}% | {R_REF_SOURCE:g} ohm carries the ladder current |",
+        f"| each ohm in series with R1 | {100 * figures['per_ohm_r1']:.4f}% at gain 8 | "
+        "wire resistance is not extracted |",
+        "",
+        "In the row the halves of unit Rk sit at positions 8 - k and 7 + k of sixteen (R1 at the "
+        "centre, R8 at the ends), so a linear gradient cancels at every gain. A dummy half ends the "
+        "row on each side.",
         "",
     ]
+    lines += ["## Worked example of the slides", ""]
     example = worked_example()
     lines += [
         "The procedure reproduces the slides' example (2 pF, 25 MHz, 25 V/us, PM 60 deg, k = 1, "

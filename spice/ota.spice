@@ -1,4 +1,4 @@
-.subckt ota VDD VSS INP INN OUT VBP VCP BUF BUF_B PD PD_B IMON
+.subckt ota VDD VSS INP INN OUT VBP VCP BUF BUF_B PD IMON
 
 * TAIL
 * Sizes of this block are from doc/sizing.md
@@ -18,11 +18,21 @@ xm2_3 mirror INN tail well sky130_fd_pr__pfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 p
 xm2_4 mirror INN tail well sky130_fd_pr__pfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * WELL BIAS
-* The pair's own n-well sits 0.18 of the tail voltage below the tail node. The forward bias
-* lowers VSG1 by up to 0.09 V at ss -40 C, and falls with the tail voltage at the low end.
-xwell_top tail well VSS sky130_fd_pr__res_high_po w=0.35 l=193  $ 180 kOhm
-xwell_bottom well VSS VSS sky130_fd_pr__res_high_po w=0.35 l=882  $ 820 kOhm, 1.3 uA from the tail
-xwell_bypass tail well sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ keeps the well with the tail on a falling input edge
+* The pair's own n-well sits 2/11 (0.18) of the tail voltage below the tail node. The forward
+* bias lowers VSG1 by up to 0.09 V at ss -40 C, and falls with the tail voltage at the low end.
+* Eleven equal straight segments of 91 kOhm joined in metal, two above the well and nine below.
+xwell_top_1 tail well_top VSS sky130_fd_pr__res_high_po w=0.35 l=97  $ 91 kOhm, 1 MOhm in all
+xwell_top_2 well_top well VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xwell_bottom_1 well well_bottom_1 VSS sky130_fd_pr__res_high_po w=0.35 l=97  $ 1.3 uA from the tail
+xwell_bottom_2 well_bottom_1 well_bottom_2 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xwell_bottom_3 well_bottom_2 well_bottom_3 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xwell_bottom_4 well_bottom_3 well_bottom_4 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xwell_bottom_5 well_bottom_4 well_bottom_5 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xwell_bottom_6 well_bottom_5 well_bottom_6 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xwell_bottom_7 well_bottom_6 well_bottom_7 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xwell_bottom_8 well_bottom_7 well_bottom_8 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xwell_bottom_9 well_bottom_8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xwell_bypass well tail sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ keeps the well with the tail on a falling edge, bottom plate on the tail
 
 * MIRROR LOAD
 xm3_1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ load unit, density of M6
@@ -72,10 +82,10 @@ xm7c_9 OUT VCP cascode VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=
 
 * COMPENSATION
 xrz OUT zero VSS sky130_fd_pr__res_high_po w=2.85 l=21.2  $ 2.56 kOhm, LHP zero at twice GBW
-xcc_1 zero first sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ four 0.5 pF units, 2 pF
-xcc_2 zero first sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcc_3 zero first sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcc_4 zero first sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc_1 first zero sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ four 0.5 pF units, 2 pF, bottom plate on the Rz side
+xcc_2 first zero sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc_3 first zero sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc_4 first zero sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * BUFFER MODE
 * M7B and M6B add 50 uA so M6 keeps its density in the mode that reads the offset,
@@ -102,13 +112,16 @@ xbuffer_n_on_n first BUF buffer_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58
 xbuffer_n_on_p first BUF_B buffer_n VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuffer_n_off buffer_n BUF_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrz2 OUT zero2 VSS sky130_fd_pr__res_high_po w=2.85 l=21.2  $ same zero as Rz
-xcc2_1 zero2 switched2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ seven 0.5 pF units, 3.5 pF
-xcc2_2 zero2 switched2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcc2_3 zero2 switched2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcc2_4 zero2 switched2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcc2_5 zero2 switched2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcc2_6 zero2 switched2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcc2_7 zero2 switched2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc2_1 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ ten 0.5 pF units, 5 pF, bottom plate on the Rz2 side
+xcc2_2 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc2_3 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc2_4 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc2_5 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc2_6 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc2_7 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc2_8 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc2_9 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc2_10 switched2 zero2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcc2_on_n switched2 BUF first VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 500 ohm at 0.7 V, ss -40 C
 xcc2_on_p switched2 BUF_B first VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -118,10 +131,4 @@ xm5r IMON VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58
 * POWER-DOWN
 xoff_first first PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-* Estimated at 0.1 fF a micrometre of route until the block is drawn
-cwire_first first VSS 20f
-cwire_out OUT VSS 50f
-cwire_inn INN VSS 20f
-cwire_tail tail VSS 20f
 .ends ota

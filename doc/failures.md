@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, found with one bench at one or more corners (`signoff sim`) on the schematic, with its cause and its fix.
+Each entry is a failure met while the design was built, found with one bench at one or more corners (`signoff sim`), with its cause and its fix. The netlist of each run (schematic or extracted) is named in the entry.
 
 ## Slew rate of 7.2 V/us on the rising edge at ss_cold
 
@@ -49,3 +49,27 @@ Each entry is a failure met while the first cut was built, found with one bench 
 - **Seen:** loop bench with the planted Miller fault: pm_deg = 335, so the row passed.
 - **Cause:** the loop gain's phase rose at crossover (a right-half-plane pole), and the measurement added 180 degrees to a lead.
 - **Fix:** measure.phase_margin reads the phase at crossover as a lag between -360 and 0 degrees, so a lead gives a negative margin. A test with a right-half-plane pole covers it, and the planted fault now reads -24.9 degrees.
+
+## Gain-8 error with 6% of margin
+
+- **Seen:** gain8 bench, 30 samples, schematic: -0.94% at ff_hot (mean and 3 sigma) against the row's 1.0%, before any wire was drawn.
+- **Cause:** about 48 dB of loop gain at gain 8 (-0.40%), the REF source drop (-0.09%) and a ladder sigma of 0.136% add up at ff_hot, and extraction can only add capacitance.
+- **Fix:** eight 20 kOhm units of two 10 kOhm halves with 1 pF across each unit. The schematic reads -0.68% at ff_hot (runs/ladder-choice.csv).
+
+## Gain-2 phase margin of a larger ladder
+
+- **Seen:** loop bench, schematic, ladder units of four times the area (5.73/173.9 um): 44.2 degrees at gains 2, 4 and 8 at ff_hot against the 45 degree row (runs/ladder-choice.csv).
+- **Cause:** about 105 fF of substrate capacitance a unit delays the divider, and with the tap's resistance and INN's capacitance it puts a pole near the gain-2 crossover.
+- **Fix:** an equal MIM across each unit. With 0.5 pF the margin came back only to 50.0 degrees, so the MIM is 1 pF, 3.3 times a unit's substrate and INN capacitance. The chosen ladder reads 56.9 degrees at ff_hot.
+
+## Buffer-mode phase margin of 48 degrees
+
+- **Seen:** loop_test bench, schematic: 48.1 degrees at ff_hot with seven Cc2 units, 3 degrees above the row before the TEST and OUT routes are extracted.
+- **Cause:** Cc2 came from the phase-margin equation at 47 degrees, which left no room for the routes that extraction adds to the 50 pF path.
+- **Fix:** the equation is solved at 55 degrees, which gives ten Cc2 units (5 pF). The bench reads 55.8 degrees at ff_hot on the schematic.
+
+## Input-range bench void on an extracted OTA
+
+- **Seen:** the icmr bench read the tail current as @m of the tail devices, which the extracted netlist renumbers, so every input_range row would have had no figure.
+- **Cause:** a bench read inner devices by schematic name.
+- **Fix:** the OTA has its own supply source in the open-loop fixture, and the bench takes the tail's loss over the input range from that current, scaled by the monitor current of one tail unit in TM 10. At ss_cold the tail holds 87.1% at 0.7 V (86.5% by the device names before).

@@ -45,7 +45,7 @@ No pair keeps 80 mV of tail room at 0.7 V and 50 mV of pair room at 0.2 V, so th
 | 2 | gm6/ID6 | 19 | weak inversion, so VGS3 = VGS6 is low at ff_hot; VDSsat6 129 mV at ss_hot against OUT = 0.175 V |
 | 2 | k = (gm1/ID1)/(gm6/ID6) | 0.889 | |
 | 3 | ID1 | 15 uA | three 10 uA bias units in the tail |
-| 3 | ID6 | 90 uA | second stage of 38 dB into the 80 kOhm ladder needs gm6 of 1.68 mS |
+| 3 | ID6 | 90 uA | second stage of 41 dB into the 160 kOhm ladder needs gm6 of 1.66 mS |
 | 3 | ID1/ID6 | 0.167 | |
 | 4 | Cc from the phase-margin equation, Rz form, 73 deg | 1.11 pF | least Cc for stability, CL = 2.3 pF |
 | 4 | Cc = 2 ID1/SR | 2.00 pF | slew target |
@@ -53,9 +53,9 @@ No pair keeps 80 mV of tail room at 0.7 V and 50 mV of pair room at 0.2 V, so th
 | 5 | Cc/(2(CL + Cc)) | 0.233 | against ID1/ID6 = 0.167, ratio 1.40, so the output stage never limits slew |
 | 5 | GBW, SR | 20.2 MHz, 15.0 V/us | from gm1 and Cc |
 | 5 | Rz = 1/gm6 + 1/(2 pi 2 GBW Cc) | 2.56 kOhm | LHP zero at twice GBW, against the tap pole and the mirror pole |
-| 5 | Cc2, buffer mode | 3.5 pF | equation at 47 deg with 52.3 pF and gm6 of 140 uA gives 5.34 pF in all |
+| 5 | Cc2, buffer mode | 5.0 pF | equation at 55 deg with 52.3 pF and gm6 of 140 uA gives 7.11 pF in all |
 | 6 | first stage gain | 31.7 dB | pair and M4 gm/gds from the tables |
-| 6 | second stage gain | 38.1 dB | with the ladder as load |
+| 6 | second stage gain | 41.1 dB | with the ladder as load |
 
 ## Devices
 
@@ -76,13 +76,39 @@ Every device is a set of equal units, drawn as separate instances in spice/ota.s
 | resistor | value | res_high_po w/l (um) | reason |
 |---|---|---|---|
 | Rz | 2.56 kOhm | 2.85/21.2 | step 5 |
-| well divider, top | 180 kOhm | 0.35/193 | well fraction 0.18 of 1 MOhm |
-| well divider, bottom | 820 kOhm | 0.35/882 | draws about 1.3 uA from the tail |
+| well divider | 91 kOhm a segment | 0.35/97 | 2 of 11 segments above the well, a fraction of 0.182 for the chosen 0.18; about 1.3 uA from the tail |
 | VCP drop | 20 kOhm | 2.85/174 | VSD7 = 0.2 V at 10 uA |
 
 M6 runs at gm/ID = 18.9 at tt, with VGS6 = VGS3 of 0.625 V (tt), 0.683 V (ss_cold), 0.554 V (ff_hot), so the first stage sees no systematic offset.
 
 The bias unit (pfet_01v8 80/1 at 10 uA) sets M5, M5R, M7 and M7B. Its VSG and gm/ID are 1.018 V and 16.6 (tt), 1.148 V and 20.6 (ss_cold), 0.836 V and 13.7 (ff_hot). VCP is VDD - 0.2 V - VSG7C, which leaves 369 mV for its plain NMOS sink at ss_cold.
+
+## Ladder
+
+The first cut's ladder of eight 10 kOhm units left the gain-8 error at -0.94% (mean and 3 sigma) at ff_hot, with about 48 dB of loop gain and a ladder sigma of 0.136%. Extraction adds capacitance and never DC gain, so the margin has to come from the ladder. Every candidate below was run with gain8 (30 samples) at ff_hot and loop at ff_cold and ff_hot, with the other blocks as they are now; the figures are from runs/ladder-choice.csv (`make ladder-choice`, schematic).
+
+| candidate | unit (kOhm) | body a unit (um^2) | MIM across a unit (um) | gain-8 error ff_hot (%) | gains 2, 4, 8 PM ff_cold (deg) | gains 2, 4, 8 PM ff_hot (deg) | gain-1 PM ff_hot (deg) |
+|---|---|---|---|---|---|---|---|
+| 10k_single | 10 | 247 | none | -0.91 | 54.7 | 53.3 | 67.9 |
+| 10k_4x_area | 10 | 996 | none | -0.71 | 45.4 | 44.2 | 67.4 |
+| 10k_4x_area_0p5pF | 10 | 996 | 15.66 | -0.71 | 51.7 | 50.0 | 67.0 |
+| 10k_4x_area_1pF | 10 | 996 | 22.2 | -0.71 | 57.0 | 54.9 | 66.6 |
+| 20k_halves_0p5pF | 20 | 493 | 15.66 | -0.68 | 49.5 | 47.7 | 67.1 |
+| 20k_halves_1pF | 20 | 493 | 22.2 | -0.68 | 59.3 | 56.9 | 66.7 |
+
+Four times the area alone halves the sigma but adds substrate capacitance along the ladder, and the gain-2 margin falls under its 45 deg row. A MIM across each unit makes the divider's ratio nearly flat with frequency, which takes the tap pole and the ladder's own delay out of the loop as long as the MIM dominates the substrate and INN capacitance. We take 20 kOhm units made of two 10 kOhm halves with 1 pF across each unit. The larger ladder raises the second stage's gain by about 3 dB and halves the REF drop, the halves keep every unit's heads identical and let the row sit in common centroid, and the MIM leaves the gain-2 margin above the first cut's.
+
+| quantity | value | from |
+|---|---|---|
+| half | 10.01 kOhm, 2.85/86.5 um | body and head sheet resistance at tt |
+| unit sigma | 0.097% | kit body and head mismatch, two halves |
+| gain-8 sigma from the ladder | 0.090% | (dR_rest - 7 dR1)/8R |
+| substrate capacitance a unit | 52 fF | body area |
+| MIM across a unit | 0.99 pF | 22.2 um square, 3.3 times a unit's substrate and INN capacitance |
+| REF source drop | -0.044% | 10 ohm carries the ladder current |
+| each ohm in series with R1 | -0.0044% at gain 8 | wire resistance is not extracted |
+
+In the row the halves of unit Rk sit at positions 8 - k and 7 + k of sixteen (R1 at the centre, R8 at the ends), so a linear gradient cancels at every gain. A dummy half ends the row on each side.
 
 ## Worked example of the slides
 
