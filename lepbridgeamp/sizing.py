@@ -46,6 +46,17 @@ SUBSTRATE_CAP = 0.106e-15    # F/um^2, res_high_po body to the substrate
 MIM_DENSITY = 2.0e-15        # F/um^2, cap_mim_m3_1
 C_INN = 0.25e-12             # F, pair gates and routes at INN
 R_REF_SOURCE = 10.0          # ohm, bench reference
+SHEET = {"met1": 0.125, "met3": 0.047}   # ohm/sq, typical
+# Straps in the ladder's current path by hand estimate from layout/ladder.py and the top cell's
+# REF route: name, layer, length and width (um), and whether it is in series with R1
+STRAPS = (
+    ("REF route, pin to the ladder", "met3", 150.0, 5.0, True),
+    ("REF pad on R1's first half", "met1", 2.0, 2.81, True),
+    ("R1 middle, halves 7 and 8", "met1", 4.05, 2.05, True),
+    ("tap1 join, halves 8 and 9", "met1", 4.05, 2.05, True),
+    ("R2 middle, rainbow track 2", "met1", 22.6, 3.0, False),
+    ("R8 middle, rainbow track 8", "met1", 114.4, 3.0, False),
+)
 
 # CANDIDATES
 PAIR_LENGTHS = (0.25, 0.3, 0.35, 0.5)
@@ -472,6 +483,32 @@ def render(steps):
         "In the row the halves of unit Rk sit at positions 8 - k and 7 + k of sixteen (R1 at the "
         "centre, R8 at the ends), so a linear gradient cancels at every gain. A dummy half ends the "
         "row on each side.",
+        "",
+        "Extraction gives capacitance only, so the straps in the ladder's current path are estimated "
+        "by hand. Resistance in series with R1 lowers the gain-8 ratio; resistance in R2 to R8 raises "
+        "it by a seventh as much an ohm. The rainbow tracks of R3 to R7 lie between the two listed.",
+        "",
+        "| strap | layer | length x width (um) | ohm | gain-8 error |",
+        "|---|---|---|---|---|",
+    ]
+    total = 0.0
+    for name, layer, length, width, series_r1 in STRAPS:
+        ohms = SHEET[layer] * length / width
+        effect = ohms * (figures["per_ohm_r1"] if series_r1 else -figures["per_ohm_r1"] / 7)
+        total += effect
+        lines.append(f"| {name} | {layer} | {length:g} x {width:g} | {ohms:.2f} | {100 * effect:+.4f}% |")
+    lines += [
+        "",
+        f"The listed straps move the gain-8 error by {100 * total:+.4f}% in all, and the budget below "
+        "carries them as one line.",
+        "",
+        "| gain-8 error source | budget | how |",
+        "|---|---|---|",
+        "| finite loop gain | -0.28% | 51.1 dB of loop gain at gain 8 at ff_hot (loop bench, schematic) |",
+        f"| REF source drop | {100 * figures['ref_drop']:.2f}% | 10 ohm carries the ladder current |",
+        f"| ladder mismatch, 3 sigma | {300 * figures['gain8_sigma']:.2f}% | kit coefficients, above |",
+        "| leakage of the off tap gates at 125 C | 0.10% in magnitude | ladder_ratio bench at ff_hot, extracted |",
+        "| straps and REF route | -0.01% | the table above |",
         "",
     ]
     lines += ["## Worked example of the slides", ""]

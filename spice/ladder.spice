@@ -36,13 +36,14 @@ xc8 OUT tap7 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * TAP GATES
 * nfet about 900 ohm at 0.7 V, ss -40 C, 1.62 V; no current flows through the selected gate
 * pfet minimum, off below 1 V at ss -40 C
-xn1 OUT SEL1 FB VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xp1 OUT SEL1_B FB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2 tap4 SEL2 FB VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xp2 tap4 SEL2_B FB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4 tap2 SEL4 FB VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xp4 tap2 SEL4_B FB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn8 tap1 SEL8 FB VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xp8 tap1 SEL8_B FB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two gates share each FB diffusion, so each source is half a drain, to keep the FB leakage low at 125 C
+xn1 OUT SEL1 FB VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=1.595 pd=22.58 ps=11.29
+xp1 OUT SEL1_B FB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xn2 tap4 SEL2 FB VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=1.595 pd=22.58 ps=11.29
+xp2 tap4 SEL2_B FB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xn4 tap2 SEL4 FB VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=1.595 pd=22.58 ps=11.29
+xp4 tap2 SEL4_B FB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xn8 tap1 SEL8 FB VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=1.595 pd=22.58 ps=11.29
+xp8 tap1 SEL8_B FB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 .ends ladder

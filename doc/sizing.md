@@ -110,6 +110,27 @@ Four times the area alone halves the sigma but adds substrate capacitance along 
 
 In the row the halves of unit Rk sit at positions 8 - k and 7 + k of sixteen (R1 at the centre, R8 at the ends), so a linear gradient cancels at every gain. A dummy half ends the row on each side.
 
+Extraction gives capacitance only, so the straps in the ladder's current path are estimated by hand. Resistance in series with R1 lowers the gain-8 ratio; resistance in R2 to R8 raises it by a seventh as much an ohm. The rainbow tracks of R3 to R7 lie between the two listed.
+
+| strap | layer | length x width (um) | ohm | gain-8 error |
+|---|---|---|---|---|
+| REF route, pin to the ladder | met3 | 150 x 5 | 1.41 | -0.0062% |
+| REF pad on R1's first half | met1 | 2 x 2.81 | 0.09 | -0.0004% |
+| R1 middle, halves 7 and 8 | met1 | 4.05 x 2.05 | 0.25 | -0.0011% |
+| tap1 join, halves 8 and 9 | met1 | 4.05 x 2.05 | 0.25 | -0.0011% |
+| R2 middle, rainbow track 2 | met1 | 22.6 x 3 | 0.94 | +0.0006% |
+| R8 middle, rainbow track 8 | met1 | 114.4 x 3 | 4.77 | +0.0030% |
+
+The listed straps move the gain-8 error by -0.0051% in all, and the budget below carries them as one line.
+
+| gain-8 error source | budget | how |
+|---|---|---|
+| finite loop gain | -0.28% | 51.1 dB of loop gain at gain 8 at ff_hot (loop bench, schematic) |
+| REF source drop | -0.04% | 10 ohm carries the ladder current |
+| ladder mismatch, 3 sigma | 0.27% | kit coefficients, above |
+| leakage of the off tap gates at 125 C | 0.10% in magnitude | ladder_ratio bench at ff_hot, extracted |
+| straps and REF route | -0.01% | the table above |
+
 ## Worked example of the slides
 
 The procedure reproduces the slides' example (2 pF, 25 MHz, 25 V/us, PM 60 deg, k = 1, ID1/ID6 = 0.1) with the general phase-margin equation: gm1/ID1 = 12.57, Cc = 443 fF and Cc/(2(CL + Cc)) = 0.091, so the example's own ratio of 0.1 fails its slew check slightly.
