@@ -2,79 +2,79 @@
 
 * INPUT INVERTERS
 * Logic pfets are 0.25 um long because at 0.15 um they leak up to 200 nA per um at ff 125 C.
-Xtm1_p tm1_b TM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switching point 0.72 V at ss -40 C, 1.62 V
-Xtm1_n tm1_b TM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
-Xtm0_p tm0_b TM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtm0_n tm0_b TM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtm1_p tm1_b TM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switching point 0.72 V at ss -40 C, 1.62 V
+xtm1_n tm1_b TM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
+xtm0_p tm0_b TM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtm0_n tm0_b TM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DECODER
 * PD for code 11
-Xpd_nand_p1 pd_nand TM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parallel pull-up matches the inverters
-Xpd_nand_p0 pd_nand TM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpd_nand_n1 pd_nand TM1 pd_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pull-down, twice the inverter width
-Xpd_nand_n0 pd_stack TM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpd_nand_p1 pd_nand TM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parallel pull-up matches the inverters
+xpd_nand_p0 pd_nand TM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_nand_n1 pd_nand TM1 pd_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pull-down, twice the inverter width
+xpd_nand_n0 pd_stack TM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * BUF for code 01
-Xbuf_nand_p1 buf_nand tm1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbuf_nand_p0 buf_nand TM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbuf_nand_n1 buf_nand tm1_b buf_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xbuf_nand_n0 buf_stack TM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuf_nand_p1 buf_nand tm1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_nand_p0 buf_nand TM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_nand_n1 buf_nand tm1_b buf_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuf_nand_n0 buf_stack TM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * Monitor select for code 10
-Xmonitor_nand_p1 monitor_nand TM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmonitor_nand_p0 monitor_nand tm0_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmonitor_nand_n1 monitor_nand TM1 monitor_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xmonitor_nand_n0 monitor_stack tm0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmonitor_nand_p1 monitor_nand TM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmonitor_nand_p0 monitor_nand tm0_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmonitor_nand_n1 monitor_nand TM1 monitor_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmonitor_nand_n0 monitor_stack tm0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PD DRIVERS
 * PD_B is driven from its own inverter pair so that PD and PD_B switch together.
-Xpd_mid_p pd_mid pd_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ predriver for PD_B
-Xpd_mid_n pd_mid pd_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpd_p PD pd_nand VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sub-ns edge into 80 fF at ss -40 C, 1.62 V
-Xpd_n PD pd_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpd_b_p PD_B pd_mid VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpd_b_n PD_B pd_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_mid_p pd_mid pd_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ predriver for PD_B
+xpd_mid_n pd_mid pd_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_p PD pd_nand VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sub-ns edge into 80 fF at ss -40 C, 1.62 V
+xpd_n PD pd_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_b_p PD_B pd_mid VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd_b_n PD_B pd_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BUF DRIVERS
 * BUF and BUF_B also drive the select gates below, about 300 fF in all on BUF.
-Xbuf_mid_p buf_mid buf_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ predriver for BUF_B
-Xbuf_mid_n buf_mid buf_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbuf_p BUF buf_nand VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 1 ns edge into 300 fF at ss -40 C, 1.62 V
-Xbuf_n BUF buf_nand VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbuf_b_p BUF_B buf_mid VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 1 ns edge into 200 fF at ss -40 C, 1.62 V
-Xbuf_b_n BUF_B buf_mid VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_mid_p buf_mid buf_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ predriver for BUF_B
+xbuf_mid_n buf_mid buf_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuf_p BUF buf_nand VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 1 ns edge into 300 fF at ss -40 C, 1.62 V
+xbuf_n BUF buf_nand VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_b_p BUF_B buf_mid VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 1 ns edge into 200 fF at ss -40 C, 1.62 V
+xbuf_b_n BUF_B buf_mid VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MONITOR DRIVER
-Xmonitor_p monitor monitor_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only the small IMON gate
-Xmonitor_n monitor monitor_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmonitor_p monitor monitor_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only the small IMON gate
+xmonitor_n monitor monitor_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT SELECT GATES
 * INP gate, on unless BUF
-Xinp_n INP BUF_B INP_INT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 500 ohm at 0.7 V, ss -40 C, 1.62 V
-Xinp_p INP BUF INP_INT VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ half the nfet width, as it is off over 0.2 to 0.7 V at ss
+xinp_n INP BUF_B INP_INT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 500 ohm at 0.7 V, ss -40 C, 1.62 V
+xinp_p INP BUF INP_INT VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ half the nfet width, as it is off over 0.2 to 0.7 V at ss
 * REF gate, on in BUF
-Xref_n REF BUF INP_INT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xref_p REF BUF_B INP_INT VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref_n REF BUF INP_INT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xref_p REF BUF_B INP_INT VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TEST GATES
 * OUT and IMON stay between 0.5 and 0.7 V when selected, where a pfet does not conduct at ss.
 * Both gates are therefore nfets alone, which also keeps the n-well junction leakage off TEST.
 * OUT gate, four units of 16 um give 160 ohm at 0.7 V, ss -40 C, 1.62 V
-Xout_n1 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xout_n2 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xout_n3 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xout_n4 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xout_n1 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xout_n2 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xout_n3 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xout_n4 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * IMON gate, 420 ohm at 0.6 V, ss -40 C, 1.62 V
 * Widths of 3 to 5 um leak five to thirteen times more with IMON at VDD at ff 125 C, so 8 um is used.
-Ximon_n IMON monitor TEST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ximon_n IMON monitor TEST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * WIRE LOADS
 * Estimated at 0.1 fF per um of route until the block is drawn
-Cwire_test TEST VSS 20f
-Cwire_inp_int INP_INT VSS 10f
-Cwire_out OUT VSS 15f
-Cwire_imon IMON VSS 10f
-Cwire_pd PD VSS 30f
-Cwire_pd_b PD_B VSS 30f
-Cwire_buf BUF VSS 30f
-Cwire_buf_b BUF_B VSS 30f
+cwire_test TEST VSS 20f
+cwire_inp_int INP_INT VSS 10f
+cwire_out OUT VSS 15f
+cwire_imon IMON VSS 10f
+cwire_pd PD VSS 30f
+cwire_pd_b PD_B VSS 30f
+cwire_buf BUF VSS 30f
+cwire_buf_b BUF_B VSS 30f
 
 .ends testmux

@@ -73,3 +73,15 @@ Each entry is a failure met while the design was built, found with one bench at 
 - **Seen:** the icmr bench read the tail current as @m of the tail devices, which the extracted netlist renumbers, so every input_range row would have had no figure.
 - **Cause:** a bench read inner devices by schematic name.
 - **Fix:** the OTA has its own supply source in the open-loop fixture, and the bench takes the tail's loss over the input range from that current, scaled by the monitor current of one tail unit in TM 10. At ss_cold the tail holds 87.1% at 0.7 V (86.5% by the device names before).
+
+## Ladder ratio off by 0.2% at ff_hot from tap-gate leakage
+
+- **Seen:** ladder_ratio bench on the first drawing of the ladder, extracted: 0.204% at ff_hot against its 0.2% row, while 0.001% with the junction areas set to zero.
+- **Cause:** the tap gates' source and drain strips were 0.7 um wide, and at 125 C the junction leakage of the off gates into tap1, tap2, tap4 and FB shifts the gain-8 tap.
+- **Fix:** the gate diffusions are at the 0.29 um minimum and each FB diffusion is shared by two gates. The extracted ladder reads 0.10% at ff_hot, and spice/ladder.spice carries the halved FB-side areas, so the schematic agrees.
+
+## Gain-8 sigma 20% lower on the extracted netlist
+
+- **Seen:** gain8 bench at tt, 30 samples: sigma 0.118% on the schematic and 0.095% with the OTA and ladder extracted. offset_sigma moved from 1.37 to 1.32 mV (3.6%).
+- **Cause:** sampling. Magic extracts every finger and every resistor half as a device of its own, in another order, and the kit draws each device's mismatch once, scaled by 1/sqrt(W L) (1/sqrt(w l) for a resistor body), so a finger of a tenth of the width draws sqrt(10) times the spread and the fingers average back to the unit's sigma. The same seed therefore gives other draws, and 30 samples estimate a sigma to about 13% (one sigma). With 300 samples at tt the two netlists agree within 10%: gain-8 sigma 0.096% (schematic) against 0.088% (extracted), offset sigma 1.30 mV against 1.39 mV. The kit's coefficients give 0.090% for the ladder alone.
+- **Fix:** none needed in the extracted netlist. Both runs are `signoff sim signoff/lepbridgeamp.toml gain8` (and offset) `--corner tt --samples 300`, with and without `--schematic`.
