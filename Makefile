@@ -6,7 +6,7 @@ TABLES := build/gmid/nfet_01v8_tt.npz
 BLOCKS := ota ladder
 LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all packages gmid sizing typical layout pictures crossings ladder-choice check test signoff clean
+.PHONY: all packages gmid sizing typical layout pictures results crossings ladder-choice check test signoff clean
 
 all: sizing typical
 
@@ -44,6 +44,11 @@ build/gds/%.gds: layout/%.py
 
 pictures: layout
 	$(PYTHON) layout/picture.py $(BLOCKS)
+
+# RESULTS
+# The README's table from the recorded runs' values
+results:
+	$(PYTHON) -m lepbridgeamp.results --write
 
 # RECORDED SWEEPS
 # Longer than CI wants; each writes its record in runs/
