@@ -6,14 +6,14 @@ TABLES := build/gmid/nfet_01v8_tt.npz
 BLOCKS := ota ladder
 LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all packages gmid sizing typical layout pictures results crossings ladder-choice check test signoff clean
+.PHONY: all packages gmid sizing typical layout pictures datasheet operating-point crossings ladder-choice check test signoff clean
 
 all: sizing typical
 
 # PYTHON PACKAGES
-# numpy comes with the machine's Python; scipy and pytest are fetched once if missing
+# numpy comes with the machine's Python; the others are fetched once if missing
 packages:
-	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest klayout
+	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest klayout matplotlib
 
 # GM/ID TABLES AND SIZING
 gmid: $(TABLES)
@@ -45,10 +45,12 @@ build/gds/%.gds: layout/%.py
 pictures: layout
 	$(PYTHON) layout/picture.py $(BLOCKS)
 
-# RESULTS
-# The README's table from the recorded runs' values
-results:
-	$(PYTHON) -m lepbridgeamp.results --write
+# DATASHEET
+# The curves come from a whole sign-off run's folder, the tables from its values.csv in runs/
+RUN ?= build/signoff/lepbridgeamp/spec
+datasheet:
+	$(PYTHON) -m lepbridgeamp.plots $(RUN)
+	$(PYTHON) -m lepbridgeamp.datasheet --write
 
 # RECORDED SWEEPS
 # Longer than CI wants; each writes its record in runs/
@@ -57,6 +59,15 @@ crossings: layout
 
 ladder-choice:
 	$(PYTHON) -m lepbridgeamp.ladder_choice
+
+# The model bench at three corners leaves the extracted netlists that the table reads
+OPERATING_CORNERS := tt ss_cold ff_hot
+operating-point: layout
+	for corner in $(OPERATING_CORNERS); do \
+	  signoff sim signoff/lepbridgeamp.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) -m lepbridgeamp.operating_point $(foreach corner,$(OPERATING_CORNERS),build/model/$(corner)/spec/model/$(corner))
+	$(PYTHON) -m lepbridgeamp.sizing
 
 # CHECKS
 check: layout test signoff

@@ -25,8 +25,9 @@ Findings of the plan review
      - A settling model built from gain-1 GBW and p2 has no term for the gain-4 tap pole
        (15 kOhm with about 0.23 pF at INN) and predicts 1% settling about 18% long.
      - serious
-     - The model will fit its two-pole loop to the gain-4 loop-gain run at its corner.
-     - Row model_settling. Not built yet; it stands in signoff/pending.
+     - The model fits a two-pole OTA and the tap's pole and zero to the gain-4 loop-gain run
+       at its corner. Left out, the tap pole costs 30% at tt (doc/failures.md).
+     - Row model_settling at every corner, extracted (runs/signoff-extracted.md).
    * - 2
      - A gain taken from one bridge state carries the offset: 0.8 mV over 50 mV is 1.6%.
      - serious

@@ -85,3 +85,15 @@ Each entry is a failure met while the design was built, found with one bench at 
 - **Seen:** gain8 bench at tt, 30 samples: sigma 0.118% on the schematic and 0.095% with the OTA and ladder extracted. offset_sigma moved from 1.37 to 1.32 mV (3.6%).
 - **Cause:** sampling. Magic extracts every finger and every resistor half as a device of its own, in another order, and the kit draws each device's mismatch once, scaled by 1/sqrt(W L) (1/sqrt(w l) for a resistor body), so a finger of a tenth of the width draws sqrt(10) times the spread and the fingers average back to the unit's sigma. The same seed therefore gives other draws, and 30 samples estimate a sigma to about 13% (one sigma). With 300 samples at tt the two netlists agree within 10%: gain-8 sigma 0.096% (schematic) against 0.088% (extracted), offset sigma 1.30 mV against 1.39 mV. The kit's coefficients give 0.090% for the ladder alone.
 - **Fix:** none needed in the extracted netlist. Both runs are `signoff sim signoff/lepbridgeamp.toml gain8` (and offset) `--corner tt --samples 300`, with and without `--schematic`.
+
+## Model settling 30% short with the tap left out
+
+- **Seen:** model bench at tt on the extracted OTA and ladder, gain-4 step of 200 mV: the transistors settle to 1% in 307 ns with 14% overshoot. A two-pole loop matched to the gain-4 loop gain's DC gain, unity-gain frequency and phase margin, closed with an ideal feedback factor of 1/4, predicts 216 ns (-30%). Fitting two poles and a zero over the crossover band instead predicts 237 ns (-23%).
+- **Cause:** the tap pole. INN's capacitance loads the ladder tap, so the feedback factor falls from 0.25 to about 0.10 between 2 and 20 MHz. The loop gain carries that pole, but the response from INP is A/(1 + T) = (1/beta(s)) T/(1 + T), where the tap pole is a zero. The zero speeds the edge and raises the overshoot, and the first tail below the band then sets the 1% time. A small-step run (5 mV) gave the same shape, so slewing plays no part at gain 4. The slew and pole-fit terms were right.
+- **Fix:** the model fits the OTA's own gain (OUT against INN in the probe's voltage run) with two poles, and the tap as a pole and a zero from T/A, over a hundredth to three times the unity-gain frequency. The model then reads 318 ns at tt (+3.8%), and within 4% of the transistors at all five corners (`signoff sim signoff/lepbridgeamp.toml model --corner C` for each corner).
+
+## Model fit of the second pole without a bound
+
+- **Seen:** model bench at ss_cold ran for over ten minutes in Python.
+- **Cause:** the OTA's second pole lies above the fit band at ss_cold, so the least-squares fit drove it to 1e15 Hz and the step integration took steps of femtoseconds.
+- **Fix:** the fit bounds the second pole at a hundred times the unity-gain frequency, where it no longer moves the band. The fitted loop keeps the measured phase margin within 1.1 degrees at every corner.

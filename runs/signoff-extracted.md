@@ -1,4 +1,4 @@
-Copied from build/signoff/lepbridgeamp/spec/table.md after `bash .ci/run` in a clean clone of commit ef6175d, which runs `signoff run signoff/lepbridgeamp.toml`: all five corners, 30 mismatch samples where a row asks for them. The OTA and the ladder are simulated from the netlists extracted from their drawings (build/gds/ota.gds and build/gds/ladder.gds, capacitance only). The bias, the decoder and the test multiplexer have no layout and are simulated from their schematics. The Status column reads "on the schematic" throughout this run, while the run's notes name only the bias, the decoder and the test multiplexer as simulated from their SPICE netlists, and the decks hold the Magic-extracted OTA and ladder. runs/signoff-extracted.csv is the same run's spec/values.csv, written by signoff. runs/signoff-schematic.md holds the same rows with every block from its schematic.
+Copied from build/signoff/lepbridgeamp/spec/table.md after `signoff run signoff/lepbridgeamp.toml` on the sources committed with this file, which ended in SIGNOFF PASS after 6 min 5 s on 8 cores: all five corners, 30 mismatch samples where a row asks for them, and both planted circuit faults caught. The OTA and the ladder are simulated from the netlists extracted from their drawings (build/gds/ota.gds and build/gds/ladder.gds, capacitance only), and the model bench fits its parameters to that same netlist at each corner. The bias, the decoder and the test multiplexer have no layout and are simulated from their schematics. The Status column reads "on the schematic" throughout this run, while the run's notes name only the bias, the decoder and the test multiplexer as simulated from their SPICE netlists, and the decks hold the Magic-extracted OTA and ladder. runs/signoff-extracted.csv is the same run's spec/values.csv, written by signoff. runs/signoff-schematic.md holds the rows with every block from its schematic, before the model bench existed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -14,8 +14,8 @@ Copied from build/signoff/lepbridgeamp/spec/table.md after `bash .ci/run` in a c
 | input-referred offset, untrimmed, gain 1 | at most 3 | 1.3239 | mV | tt, sigma of 30 samples | 1.3239 | 1.3239 | met on the schematic |
 | buffer test mode, TEST against the internal output into 1 MOhm in parallel with 50 pF, from 20 us after the mode is entered | at most 0.5 | 0.032434 | mV | ss_hot | 0.0059661 | 0.032434 | met on the schematic |
 | current from VDD in normal operation, from a transient | at most 200 | 136.93 | uA | tt | 136.93 | 136.93 | met on the schematic |
-| 1% settling time after a 200 mV output step at gain 4, model against transistors | at most 15 |  | % |  |  |  | not measured |
-| input-referred noise integrated from 10 Hz to 10 kHz at gain 8, reported by the model | no limit |  | uV rms |  |  |  | not measured (stretch) |
+| 1% settling time after a 200 mV output step at gain 4, model against transistors | at most 15 | 3.834 | % | tt | 1.0604 | 3.834 | met on the schematic |
+| input-referred noise integrated from 10 Hz to 10 kHz at gain 8, reported by the model | no limit | 23.051 | uV rms | tt | 21.398 | 23.051 | measured on the schematic (stretch) |
 | input-referred supply rejection at 100 kHz, gain 8 | at least 40 | 66.109 | dB | ss_cold | 66.109 | 73.584 | met on the schematic (stretch) |
 | input-referred noise density at 100 kHz, gain 8, estimated from .noise | at most 30 | 49.913 | nV/rtHz | ss_hot | 46.481 | 49.913 | missed on the schematic (stretch) |
 | gain-1 follower over INP 0.2 to 0.7 V, largest change of OUT - INP from its value at 0.45 V | at most 1 | 0.19342 | mV | ff_hot | 0.096965 | 0.19342 | met on the schematic |
