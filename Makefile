@@ -50,7 +50,7 @@ pictures: layout
 RUN ?= build/signoff/lepbridgeamp/spec
 datasheet:
 	$(PYTHON) -m lepbridgeamp.plots $(RUN)
-	$(PYTHON) -m lepbridgeamp.datasheet --write
+	$(PYTHON) -m lepbridgeamp.datasheet --write --values $(RUN)/values.csv
 
 # RECORDED SWEEPS
 # Longer than CI wants; each writes its record in runs/
@@ -70,7 +70,9 @@ operating-point: layout
 	$(PYTHON) -m lepbridgeamp.sizing
 
 # CHECKS
+# The README's table and the datasheet must agree with the run just made
 check: layout test signoff
+	$(PYTHON) -m lepbridgeamp.datasheet --check
 
 test: packages gmid
 	$(PYTHON) -m pytest -q tests

@@ -27,7 +27,7 @@ Findings of the plan review
      - serious
      - The model fits a two-pole OTA and the tap's pole and zero to the gain-4 loop-gain run
        at its corner. Left out, the tap pole costs 30% at tt (doc/failures.md).
-     - Row model_settling at every corner, extracted (runs/signoff-extracted.md).
+     - Row model_settling at every corner, extracted (doc/datasheet.md).
    * - 2
      - A gain taken from one bridge state carries the offset: 0.8 mV over 50 mV is 1.6%.
      - serious
@@ -183,15 +183,16 @@ benches and the sign-off rules. Figures of the fixes name their run; "schematic"
        sigma falls to about 0.09%. The choice and its figures are in doc/sizing.md, section
        Ladder.
      - Row gain_error_gain8 at every corner, 30 samples, schematic and extracted
-       (runs/ladder-choice.csv; runs/signoff-extracted.md, -0.652% at ff_hot extracted).
+       (runs/ladder-choice.csv; doc/datasheet.md from the sign-off run of make check,
+       -0.652% at ff_hot extracted).
    * - 17
      - The buffer-mode phase margin was 48.3 degrees at ff_hot, and the TEST and OUT routes
        add capacitance on the 50 pF path.
      - serious
      - Cc2 is solved from the phase-margin equation at 55 degrees (the row plus 10) and grows
        from seven to ten 0.5 pF units.
-     - Row phase_margin_test_buffer at every corner, extracted (runs/signoff-extracted.md,
-       56.7 degrees at ff_hot).
+     - Row phase_margin_test_buffer at every corner, extracted (doc/datasheet.md from the
+       sign-off run of make check, 56.7 degrees at ff_hot).
    * - 18
      - The icmr bench read the tail current by schematic device names, which extraction
        renumbers, and benches/include/open_loop.spice left out the route loads between blocks.

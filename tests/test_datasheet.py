@@ -49,10 +49,18 @@ def test_missing_markers_fail():
         datasheet.replace_block("no markers here", "table")
 
 
-# README
-def test_readme_table_is_the_generated_one():
-    readme = (datasheet.ROOT / "README.md").read_text()
-    assert readme == datasheet.replace_block(readme, datasheet.table())
+# COMMITTED DOCUMENTS
+def test_stale_documents_are_named():
+    readme = f"intro\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n"
+    fresh = datasheet.replace_block(readme, "new table")
+    assert datasheet.stale_documents(fresh, "sheet", "new table", "sheet") == []
+    assert datasheet.stale_documents(readme, "sheet", "new table", "sheet") == ["README.md"]
+    assert datasheet.stale_documents(fresh, "old sheet", "new table", "sheet") == ["doc/datasheet.md"]
+
+
+def test_check_without_a_run_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.main(["--check", "--values", str(tmp_path / "values.csv")])
 
 
 # DATASHEET
@@ -88,6 +96,3 @@ def test_datasheet_refuses_a_row_without_figures():
     with pytest.raises(ValueError, match="printed_only"):
         datasheet.datasheet(run, LIMITS, CASES / "template.md.in")
 
-
-def test_committed_datasheet_is_the_generated_one():
-    assert datasheet.DATASHEET.read_text() == datasheet.datasheet()

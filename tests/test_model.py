@@ -6,7 +6,6 @@ from scipy import signal
 
 from lepbridgeamp import measure, model, rawfile
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases" / "model"
 STEP = 0.05
 BAND = 2e-3
 
@@ -130,14 +129,18 @@ def test_noise_fit_needs_the_whole_band():
 
 
 # BROKEN INPUTS
-def test_missing_raw_file_fails():
+def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(rawfile.RawFileError):
-        model.loop_from_run(CASES / "absent.raw")
+        model.loop_from_run(tmp_path / "absent.raw")
 
 
-def test_garbled_raw_file_fails():
+def test_garbled_raw_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("Title: garbled\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+                       "No. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\n"
+                       "Values:\n0\t0\n\t0.6\n1\tnot-a-number\n")
     with pytest.raises(rawfile.RawFileError):
-        model.transistor_settling(CASES / "garbled.raw")
+        model.transistor_settling(garbled)
 
 
 def test_bench_without_its_environment_fails(monkeypatch, capsys):

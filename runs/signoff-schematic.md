@@ -1,4 +1,4 @@
-Copied from spec/table.md of the run folder after `signoff sim signoff/lepbridgeamp.toml top loop loop_test slew gain8 offset testbuf supply psrr noise icmr well_pnp --schematic`: every block's schematic, all five corners, 30 mismatch samples where a row asks for them. No layout is simulated here. runs/signoff-schematic.csv is the same run's spec/values.csv, written by signoff. runs/signoff-extracted.md holds the same rows with the OTA and the ladder extracted.
+Copied from spec/table.md of the run folder after `signoff sim signoff/lepbridgeamp.toml top loop loop_test slew gain8 offset testbuf supply psrr noise icmr well_pnp --schematic`: every block's schematic, all five corners, 30 mismatch samples where a row asks for them. No layout is simulated here. runs/signoff-schematic.csv is the same run's spec/values.csv, written by signoff. doc/datasheet.md holds the same rows with the OTA and the ladder extracted, from the sign-off run of `make check`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
