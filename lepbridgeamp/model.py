@@ -1,6 +1,7 @@
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -318,7 +319,8 @@ write model_step.raw v(out)
 """
 
 
-def run_deck(folder, name, text):
+def run_ngspice(folder, name, text):
+    """Run one deck in batch mode in its folder and return its log."""
     path = folder / f"{name}.spice"
     path.write_text(text)
     log = folder / f"{name}.log"
@@ -326,14 +328,20 @@ def run_deck(folder, name, text):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
+    # Listing lines carry model cards and are not messages
     failed = [line for line in output.splitlines()
-              if line.lower().startswith("error") or "simulation(s) aborted" in line.lower()]
+              if ("error" in line.lower() or "simulation(s) aborted" in line.lower())
+              and not re.match(r"\s*\d+\s*:", line)]
     if result.returncode != 0 or failed:
-        raise ModelError(f"ngspice failed on {path.name} (exit {result.returncode}): "
-                         + "; ".join(failed[:3]))
+        raise ModelError(f"ngspice failed on {path} (exit {result.returncode}): " + "; ".join(failed[:3]))
+    return output
+
+
+def run_deck(folder, name, text):
+    run_ngspice(folder, name, text)
     raw = folder / f"{name}.raw"
     if not raw.exists():
-        raise ModelError(f"{path.name} wrote no {raw.name}")
+        raise ModelError(f"{name}.spice wrote no {raw.name}")
     return raw
 
 

@@ -1,6 +1,5 @@
 import pathlib
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -212,21 +211,10 @@ def run(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     # The kit's models need ngspice's HSPICE compatibility, which signoff's runs set the same way
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = folder / f"{name}.spice"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    # Listing lines carry model cards and are not messages
-    failed = [line for line in output.splitlines()
-              if ("error" in line.lower() or "simulation(s) aborted" in line.lower())
-              and not re.match(r"\s*\d+\s*:", line)]
-    if result.returncode != 0 or failed:
-        raise OperatingPointError(f"ngspice failed on {deck} (exit {result.returncode}): "
-                                  + "; ".join(failed[:3]))
-    return output
+    try:
+        return model.run_ngspice(folder, name, text)
+    except model.ModelError as error:
+        raise OperatingPointError(str(error)) from None
 
 
 def printed_values(output):
