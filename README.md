@@ -158,4 +158,4 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 
 ## Open items
 
-signoff/pending is empty of binding rows: every row of the specification is met on the extracted OTA and ladder, and the stretch row input_noise is printed as missed. The specification asks for no logic, so the project has no OpenROAD flow and no logic bench.
+signoff/pending holds one row, the stretch row input_noise, which misses its goal (doc/failures.md). Every binding row of the specification is met on the extracted OTA and ladder. The specification asks for no logic, so the project has no OpenROAD flow and no logic bench.

@@ -97,3 +97,15 @@ Each entry is a failure met while the design was built, found with one bench at 
 - **Seen:** model bench at ss_cold ran for over ten minutes in Python.
 - **Cause:** the OTA's second pole lies above the fit band at ss_cold, so the least-squares fit drove it to 1e15 Hz and the step integration took steps of femtoseconds.
 - **Fix:** the fit bounds the second pole at a hundred times the unity-gain frequency, where it no longer moves the band. The fitted loop keeps the measured phase margin within 1.1 degrees at every corner.
+
+## Input noise of 50 nV/rtHz at 100 kHz
+
+- **Seen:** noise bench, sign-off run of `make check` on the extracted OTA and ladder: 46.5 to 49.9 nV/rtHz at gain 8, worst at ss_hot, against the stretch goal of 30.
+- **Cause:** flicker noise. The model's fit to the same spectrum gives a flicker term falling as 1/f^0.84 whose corner lies between 166 and 519 kHz over the corners, and a .noise run of the first cut with device contributions placed most of it in the mirror M3/M4, whose units are small and in weak inversion for headroom.
+- **Fix:** none yet. A mirror of larger area would lower the mirror pole and cost phase margin at gains 2 to 8, and no attempt has been recorded. The stretch row gates nothing and stands in signoff/pending with its figure.
+
+## Miller fault no longer applied to the drawn OTA
+
+- **Seen:** the faults check of signoff/lepbridgeamp.toml ended in ERROR in a clean-clone CI run after the OTA was drawn, because the patch for miller_cap_wrong_node no longer applied to spice/ota.spice.
+- **Cause:** the patch was written against the first-cut schematic, and once the OTA was simulated extracted, a change to the schematic alone would only have broken LVS.
+- **Fix:** the patch moves Cc to the mirror node in spice/ota.spice and in layout/ota.py together, and the fault rebuilds the GDS. LVS matches and the loop bench reads -23.6 degrees at tt, so row phase_margin catches it.
