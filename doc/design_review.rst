@@ -152,9 +152,10 @@ Cases of the second reading
        model settling time pass.
      - minor
      - top.gain_error_pct and testbuf.error_mv are magnitudes, the worst chosen by
-       magnitude. The model's settle_error_pct will be one too.
-     - Tests of gain_error_pct and worst_by_magnitude with a -3% error; the model part
-       is pending.
+       magnitude. The model's settle_error_pct is one too, its worst taken by magnitude
+       over both edges.
+     - Tests of gain_error_pct and worst_by_magnitude with a -3% error, and of
+       settle_error_pct with a model 15% short and 10% long, in both orders.
 
 Findings of the review of the first cut
 ---------------------------------------

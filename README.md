@@ -65,11 +65,11 @@ We sign off with `signoff run signoff/lepbridgeamp.toml`, which runs every row a
 - extracted: the sign-off run of `make check` (`signoff run signoff/lepbridgeamp.toml`), OTA and ladder extracted from their drawings, the other blocks from their schematics.
 <!-- end of the generated results table -->
 
-Every binding row is met in both runs, and the extracted run ends in SIGNOFF PASS with both planted circuit faults caught. The drawing costs 2.4 deg of phase margin at gains 2, 4 and 8 (54.7 deg at ff_hot, extracted) and gains a little in buffer mode, which keeps 56.7 deg against the 50 deg that the design review asks of it on the extracted netlist. The gain-8 error, mean and 3 sigma, stays within the review's 0.80% at every corner on both netlists (-0.652% at ff_hot, extracted). The offset sigma moves by 4% between the two runs (1.37 and 1.32 mV). The gain-8 error's sigma reads 20% lower on the extracted netlist at 30 samples and agrees within 10% at 300, as doc/failures.md explains.
+Every binding row is met in both runs, and the extracted run ends in SIGNOFF PASS with both planted circuit faults caught. The drawing costs 2.4 deg of phase margin at gains 2, 4 and 8 (54.7 deg at ff_hot, extracted) and gains a little in buffer mode, which keeps 56.7 deg against the 50 deg that the design review asks of it on the extracted netlist. The gain-8 error, mean and 3 sigma, stays within the review's 0.80% at every corner on both netlists (-0.652% at ff_hot, extracted). The offset sigma moves by 4% between the two runs (1.37 mV schematic, 1.32 mV extracted). The gain-8 error's sigma reads 20% lower on the extracted netlist at 30 samples and agrees within 10% at 300, as doc/failures.md explains.
 
-The model (lepbridgeamp/model.py, bench model) fits a two-pole OTA and the ladder tap's pole and zero to the gain-4 loop-gain run at each corner, takes the slew rates from its own gain-1 step, and predicts the 1% settling time of a 200 mV step at gain 4 within 3.83% of the extracted transistors at worst (tt, 318 against 307 ns). Without the tap's pole and zero it was 30% short, as doc/failures.md records. Its fit to the gain-8 .noise spectrum gives 21.4 to 23.1 uV rms from 10 Hz to 10 kHz, referred to the input. doc/datasheet.md gives every row's spread over the corners, the curves and the tester procedure for each TM code, from the same extracted run.
+The model (lepbridgeamp/model.py, bench model) fits a two-pole OTA and the ladder tap's pole and zero to the gain-4 loop-gain run at each corner, takes the slew rates from its own gain-1 step, and predicts the 1% settling time of a 200 mV step at gain 4 within 3.83% of the extracted transistors at worst (tt, 318 against 307 ns). Without the tap's pole and zero it was 30% short, as doc/failures.md records. Its fit to the gain-8 .noise spectrum gives 21.4 to 23.1 uV rms from 10 Hz to 10 kHz, referred to the input. These model figures are from the sign-off run of `make check`, with the model's parameters taken from the extracted netlist. doc/datasheet.md gives every row's spread over the corners, the curves and the tester procedure for each TM code, from the same extracted run.
 
-The stretch row input_noise is missed at 50 nV/rtHz against 30. A .noise run of the first cut with device contributions (100 kHz, schematic, tt) put most of it in the flicker noise of the mirror M3/M4, whose units are small and in weak inversion for headroom. The mirror has not changed since.
+The stretch row input_noise is missed at 49.9 nV/rtHz (ss_hot, extracted) against 30. A .noise run of the first cut with device contributions (100 kHz, schematic, tt) put most of it in the flicker noise of the mirror M3/M4, whose units are small and in weak inversion for headroom. The mirror has not changed since.
 
 ## Planted faults
 
@@ -81,7 +81,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 | tail_unit_gate_on_supply | one tail unit's gate on VDD instead of VBP, in schematic and drawing | row slew_rise (7.37 V/us at ss_hot) | signoff/lepbridgeamp.toml |
 | pair_unit_on_wrong_input | one input-pair unit drawn on the wrong input | LVS | signoff/ota.toml |
 
-The tail fault also moves the model. On the patched copy at tt the model bench gives a 1% settling time of 282 ns against 318 ns without it, since the slower loop rings less.
+The figures in the table come from `signoff sim` on a patched copy at the corner named, with the OTA extracted from the patched drawing. The tail fault also moves the model. On the patched copy at tt the model bench gives a 1% settling time of 282 ns against 318 ns without it, since the slower loop rings less.
 
 ## Pins
 
