@@ -58,16 +58,24 @@ def loop_test():
     report("ugb_mhz", unity / 1e6)
 
 
+def slew_rates(time, out, rise_at, fall_at, settle=0.5e-6):
+    """Rising and falling slew, both positive, of an up step at rise_at and back at fall_at.
+
+    Each level is the mean over the settle time before the next edge or the record's end.
+    """
+    low = measure.mean_between(time, out, rise_at - settle, rise_at)
+    high = measure.mean_between(time, out, fall_at - settle, fall_at)
+    settled_low = measure.mean_between(time, out, time[-1] - settle, time[-1])
+    rise = measure.slope_between_fractions(time, out, low, high, after=rise_at)
+    fall = measure.slope_between_fractions(time, out, high, settled_low, after=fall_at)
+    return rise, -fall
+
+
 def slew():
     plot = rawfile.read_one(run_folder() / "slew.raw")
-    time, out = plot["time"], plot["v(out)"]
-    low = measure.mean_between(time, out, 1.5e-6, 2e-6)
-    high = measure.mean_between(time, out, 4.5e-6, 5e-6)
-    settled_low = measure.mean_between(time, out, 7.5e-6, 8e-6)
-    rise = measure.slope_between_fractions(time, out, low, high, after=2e-6)
-    fall = measure.slope_between_fractions(time, out, high, settled_low, after=5e-6)
+    rise, fall = slew_rates(plot["time"], plot["v(out)"], 2e-6, 5e-6)
     report("sr_rise_vus", rise / 1e6)
-    report("sr_fall_vus", -fall / 1e6)
+    report("sr_fall_vus", fall / 1e6)
 
 
 def noise():

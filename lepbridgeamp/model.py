@@ -10,7 +10,7 @@ import numpy as np
 from scipy import integrate, optimize
 
 from lepbridgeamp import measure, rawfile
-from lepbridgeamp.benchpost import loop_gains_of
+from lepbridgeamp.benchpost import loop_gains_of, slew_rates
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -359,13 +359,7 @@ def loop_from_run(path):
 
 def slew_from_run(path):
     plot = rawfile.read_one(path)
-    time, out = plot["time"], plot["v(out)"]
-    low = measure.mean_between(time, out, 0.3e-6, 0.5e-6)
-    high = measure.mean_between(time, out, 1.3e-6, 1.5e-6)
-    settled = measure.mean_between(time, out, 2.2e-6, 2.4e-6)
-    rise = measure.slope_between_fractions(time, out, low, high, after=0.5e-6)
-    fall = -measure.slope_between_fractions(time, out, high, settled, after=1.5e-6)
-    return rise, fall
+    return slew_rates(plot["time"], plot["v(out)"], 0.5e-6, 1.5e-6, settle=0.2e-6)
 
 
 def offset_from_run(path):
