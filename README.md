@@ -141,7 +141,7 @@ The project needs these tools on the machine:
 | `signoff sim signoff/lepbridgeamp.toml BENCH --corner CORNER` | one bench at one corner, while designing (`--schematic` for the schematics of the drawn blocks) |
 | `signoff extract signoff/ota.toml ota` | LVS of one drawn block in seconds, while drawing |
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. In a clean clone of commit f813118 on 8 cores it took 6 min 21 s, and every configuration ended in SIGNOFF PASS with the figures of the table above.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. In a clean clone of commit 854d600 on 8 cores it took 5 min 55 s, every configuration ended in SIGNOFF PASS, and the table above agreed with its run.
 
 ## Repository
 
