@@ -1,5 +1,11 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+# The project's Python is a venv under build/, since a distribution's Python refuses pip.
+# Its bin folder goes first on PATH, so the post scripts and commands that signoff starts
+# as python3 run in it too.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
+PACKAGES := numpy scipy pytest klayout matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := top loop loop_test slew gain8 offset testbuf supply psrr noise icmr well_pnp
 TABLES := build/gmid/nfet_01v8_tt.npz
@@ -11,14 +17,17 @@ LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 all: sizing typical
 
 # PYTHON PACKAGES
-# numpy comes with the machine's Python; the others are fetched once if missing
-packages:
-	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest klayout matplotlib
+packages: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet $(PACKAGES)
+	@touch $@
 
 # GM/ID TABLES AND SIZING
 gmid: $(TABLES)
 
-$(TABLES): lepbridgeamp/gmid.py signoff/lepbridgeamp.limits.toml
+$(TABLES): lepbridgeamp/gmid.py signoff/lepbridgeamp.limits.toml | packages
 	$(PYTHON) -m lepbridgeamp.gmid
 
 sizing: gmid
@@ -38,7 +47,7 @@ build/typical/%.done: spice/*.spice benches/%.spice benches/include/*.spice lepb
 # One klayout.db script a drawn block; the GDS stays in build/gds
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py | packages
 	@mkdir -p build/gds
 	$(PYTHON) layout/$*.py
 
@@ -77,7 +86,7 @@ check: layout test signoff
 test: packages gmid
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: packages
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \

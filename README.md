@@ -124,7 +124,7 @@ The project needs these tools on the machine:
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice (45), with the sky130A kit under `PDK_ROOT` (the models of libs.tech/combined).
 - Magic, netgen and KLayout, which signoff calls for DRC, LVS and extraction.
-- Python 3.11 with numpy, scipy, pytest, klayout and matplotlib. `make check` installs them with pip where they are missing.
+- Python 3 with its venv module. `make packages` (which `make check` and `.ci/run` call) creates a venv in build/venv and installs numpy, scipy, pytest, klayout and matplotlib there, because a distribution's Python refuses pip. The Makefile puts the venv's bin folder first on PATH, so signoff's post scripts and command benches run in it too. Run `signoff` by hand with that folder on PATH.
 
 ## Use
 
