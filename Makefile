@@ -12,7 +12,7 @@ TABLES := build/gmid/nfet_01v8_tt.npz
 BLOCKS := ota ladder
 LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all packages gmid sizing typical layout pictures datasheet operating-point crossings ladder-choice check test signoff clean
+.PHONY: all packages gmid sizing sequencer typical layout pictures datasheet operating-point crossings ladder-choice check test signoff clean
 
 all: sizing typical
 
@@ -33,12 +33,27 @@ $(TABLES): lepbridgeamp/gmid.py signoff/lepbridgeamp.limits.toml | packages
 sizing: gmid
 	$(PYTHON) -m lepbridgeamp.sizing
 
+# SEQUENCER
+# Yosys maps the RTL onto sky130_fd_sc_hd, then cellmap writes the transistor netlist that
+# ngspice runs. abc needs a short writable TMPDIR.
+SEQUENCER := build/sequencer/sequencer.spice
+SEQUENCER_PORTS := CLK CHOP PD MON PHI SAMPLE EN
+
+sequencer: $(SEQUENCER)
+
+build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
+	@mkdir -p build/sequencer
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl -l build/sequencer/synth.log
+
+$(SEQUENCER): build/sequencer/sequencer.v lepbridgeamp/cellmap.py | packages
+	$(PYTHON) -m lepbridgeamp.cellmap build/sequencer/sequencer.v $@ --ports "$(SEQUENCER_PORTS)"
+
 # TYPICAL BENCHES
 # One signoff sim a bench at tt, each in its own folder, then their rows as one table
 typical: $(addprefix build/typical/,$(addsuffix .done,$(BENCHES)))
 	@$(PYTHON) -m lepbridgeamp.table $(addprefix build/typical/,$(BENCHES))
 
-build/typical/%.done: spice/*.spice benches/%.spice benches/include/*.spice lepbridgeamp/*.py signoff/lepbridgeamp.toml
+build/typical/%.done: spice/*.spice benches/%.spice benches/include/*.spice lepbridgeamp/*.py signoff/lepbridgeamp.toml $(SEQUENCER)
 	@mkdir -p build/typical
 	signoff sim signoff/lepbridgeamp.toml $* --corner tt --out build/typical/$*
 	@touch $@
@@ -80,13 +95,13 @@ operating-point: layout
 
 # CHECKS
 # The README's table and the datasheet must agree with the run just made
-check: layout test signoff
+check: layout sequencer test signoff
 	$(PYTHON) -m lepbridgeamp.datasheet --check
 
 test: packages gmid
 	$(PYTHON) -m pytest -q tests
 
-signoff: packages
+signoff: packages sequencer
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \

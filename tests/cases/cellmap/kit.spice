@@ -1,0 +1,18 @@
+* Three cells in the kit's pin orders, with their devices cut down
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+X0 VGND D a_1# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 VPWR CLK a_1# VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X2 Q RESET_B a_1# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR
++ X
+Xinner A VGND VNB VPB VPWR a_2# sky130_fd_sc_hd__inv_1
+X0 VGND a_2# X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
