@@ -7,12 +7,12 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 PACKAGES := numpy scipy pytest klayout matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := top loop loop_test slew gain8 offset testbuf supply psrr noise icmr well_pnp
+BENCHES := top loop loop_test slew gain8 offset testbuf supply psrr noise icmr well_pnp chop null_loop nuller_input top_chop
 TABLES := build/gmid/nfet_01v8_tt.npz
 BLOCKS := ota ladder
 LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all packages gmid sizing sequencer typical layout pictures datasheet operating-point crossings ladder-choice check test signoff clean
+.PHONY: all packages gmid sizing sequencer typical layout pictures datasheet operating-point crossings ladder-choice floor check test signoff clean
 
 all: sizing typical
 
@@ -83,6 +83,10 @@ crossings: layout
 
 ladder-choice:
 	$(PYTHON) -m lepbridgeamp.ladder_choice
+
+# Bench chop at tt at a tenth of its reltol, against its own, recorded in runs/chop-floor.md
+floor: layout sequencer
+	$(PYTHON) -m lepbridgeamp.floor --samples 10
 
 # The model bench at three corners leaves the extracted netlists that the table reads
 OPERATING_CORNERS := tt ss_cold ff_hot

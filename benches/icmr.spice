@@ -9,6 +9,9 @@ vtm1 tm1_drive 0 0
 vtm0 tm0_drive 0 0
 vgain1 gain1_drive 0 0
 vgain0 gain0_drive 0 0
+vphi phi_drive 0 0
+vsample sample_drive 0 0
+ven en_drive 0 0
 
 * TESTER FORCE
 * TEST is held at 0.6 V throughout. It is high impedance in TM 00, and in TM 10 it reads

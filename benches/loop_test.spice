@@ -10,6 +10,9 @@ vtm1 tm1_drive 0 0
 vtm0 tm0_drive 0 {vdd}
 vgain1 gain1_drive 0 {vdd}
 vgain0 gain0_drive 0 {vdd}
+vphi phi_drive 0 0
+vsample sample_drive 0 0
+ven en_drive 0 0
 
 .control
 save v(fb) v(inn) i(vprobe)

@@ -10,6 +10,12 @@ vtm1 tm1_drive 0 0
 vtm0 tm0_drive 0 0
 vgain1 gain1_drive 0 {vdd}
 vgain0 gain0_drive 0 {vdd}
+vchop chop_drive 0 0
+vclk clk_drive 0 0
+
+* SOLVER
+* The configuration sets KLU for every run, and ngspice has no .noise with KLU
+.options sparse
 
 .control
 noise v(out) vbridge dec 20 10 1meg

@@ -10,6 +10,8 @@ vtm1 tm1_drive 0 0
 vtm0 tm0_drive 0 0
 vgain1 gain1_drive 0 0
 vgain0 gain0_drive 0 0
+vchop chop_drive 0 0
+vclk clk_drive 0 0
 
 .control
 op

@@ -1,5 +1,6 @@
 lepbridgeamp OTA alone as a gain-1 follower
 .include $ROOT/spice/bias.spice
+.include $ROOT/spice/nuller.spice
 
 * SOURCES
 vdd vdd 0 {vdd}
@@ -21,7 +22,15 @@ cbias_source ibias 0 1p
 
 * BLOCKS
 xbias vdd 0 ibias pd pd_b vbp vcp bias
-xota vdd 0 inp out out vbp vcp buf buf_b pd imon ota
+xota vdd 0 inp out out vbp vcp buf buf_b pd imon nullp nulln ota
+
+* NULLER
+* Disabled, as with CHOP = 0, so it holds NULLP and NULLN at its common-mode level
+xnuller vdd 0 inp out nullp nulln vbp low high low high low high low high nuller
+vlow low_drive 0 0
+rlow low_drive low 1k
+vhigh high_drive 0 {vdd}
+rhigh high_drive high 1k
 
 * LOAD
 cout out 0 2p

@@ -15,6 +15,8 @@ vbridge bridge 0 pwl(0 0.55
 + 90u 0.55 90.01u 0.65)
 vgain0 gain0_drive 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0 80u 0 80.01u {vdd})
 vgain1 gain1_drive 0 pwl(0 0 60u 0 60.01u {vdd})
+vchop chop_drive 0 0
+vclk clk_drive 0 0
 vtm0 tm0_drive 0 pwl(0 0 100u 0 100.01u {vdd} 125u {vdd} 125.01u 0 135u 0 135.01u {vdd} 155u {vdd} 155.01u 0)
 vtm1 tm1_drive 0 pwl(0 0 125u 0 125.01u {vdd} 155u {vdd} 155.01u 0)
 

@@ -192,6 +192,11 @@ def device_row(x0, y_base, groups, implant, sd_nets, gate_nets):
     return right, y - TRACK_GAP
 
 
+def row_height(w, sd_nets, gate_nets):
+    tracks = sum(track_width(net) + TRACK_GAP for net in sd_nets + gate_nets)
+    return tracks + 0.5 + w + 1.3 - TRACK_GAP
+
+
 def ring(x0, y0, x1, y1, implant, net, side="left"):
     for box in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
                 (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
@@ -273,11 +278,11 @@ def mim_group(x0, y0, columns, rows, bottom_net, top_net):
 
 # FLOORPLAN
 # Resistor column at the left, then the trunk channel, then the rows with VDD at the top.
-# The MIM array sits right of the cascode row and the pair.
+# The MIM array sits right of the cascode row and the pair, the auxiliary pair below the NMOS row.
 TRUNKS = ["VSS", "VDD", "tail", "well", "first", "mirror", "cascode", "OUT", "VBP", "VCP",
           "buffer_p", "buffer_n", "switched2", "BUF", "BUF_B", "PD", "IMON", "INP", "INN",
-          "zero", "zero2"]
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VCP", "BUF", "BUF_B", "PD", "IMON"]
+          "zero", "zero2", "aux_tail", "NULLP", "NULLN"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VCP", "BUF", "BUF_B", "PD", "IMON", "NULLP", "NULLN"]
 trunk_x = {}
 cursor = 25.0
 for net in TRUNKS:
@@ -323,14 +328,36 @@ outer_top = inner_top + 0.8 + RING
 ring(ROWS_X + 1.0, outer_bottom, right_a + 1.0 + 0.8 + RING, outer_top, "psdm", "VSS")
 y = outer_top + 1.8
 
+# AUXILIARY PAIR
+# M1A and M2A as ABBA, each unit eight fingers of 3/0.3, ringed as the input pair is
+# and in a well of their own tied to aux_tail. M5A sits in the cascode row.
+# The common source track runs between the two drain tracks to keep first and mirror apart.
+m1a = ("NULLP", "first", "aux_tail", 8)
+m2a = ("NULLN", "mirror", "aux_tail", 8)
+quad = sequence("aux_tail", "aux_tail", [m1a, m2a, m2a, m1a])
+quad_sd, quad_gates = ["first", "aux_tail", "mirror"], ["NULLP", "NULLN", "aux_tail"]
+quad_height = row_height(3, quad_sd, quad_gates) + 2 * (0.5 + RING + 0.8 + RING)
+quad_outer_bottom = snap(ring_bottom - 1.0 - quad_height)
+quad_inner_bottom = quad_outer_bottom + RING + 0.8
+right_q, top_q = device_row(pair_x + 1.0, quad_inner_bottom + RING + 0.5, [(3, 0.3) + quad], "psdm",
+                            quad_sd, quad_gates)
+quad_inner_top = top_q + 0.5 + RING
+ring(pair_x, quad_inner_bottom, right_q + 1.0, quad_inner_top, "nsdm", "aux_tail")
+rect("nwell", pair_x - 0.3, quad_inner_bottom - 0.3, right_q + 1.3, quad_inner_top + 0.3)
+ring(ROWS_X + 1.0, quad_outer_bottom, right_q + 1.0 + 0.8 + RING, quad_inner_top + 0.8 + RING, "psdm", "VSS")
+
 # CASCODE ROW
+# M5A, the auxiliary tail, at the right end. One more track under the 20 um fingers of the
+# source row would put their middles over 15 um from its taps (LU.3). Its ends are aux_tail,
+# so its dummies tie there.
 cascodes = sequence("cascode", "cascode", [("VCP", "OUT", "cascode", 2)] * 9)
 pmos_switches = [(2, 0.15, ["buffer_p", "VBP"], ["BUF_B"]), (1, 0.15, ["VDD", "buffer_p"], ["BUF"]),
                  (2, 0.15, ["buffer_n", "first"], ["BUF_B"]), (4, 0.15, ["first", "switched2"], ["BUF_B"])]
+m5a = sequence("aux_tail", "aux_tail", [("VBP", "VDD", "aux_tail", 4)])
 cascode_bottom = y
-right_c, top_c = device_row(ROWS_X + 1.0, y + RING + 0.5, [(10, 0.25) + cascodes] + pmos_switches, "psdm",
-                            ["cascode", "OUT", "VDD", "VBP", "buffer_p", "first", "buffer_n", "switched2"],
-                            ["VCP", "cascode", "BUF", "BUF_B"])
+right_c, top_c = device_row(ROWS_X + 1.0, y + RING + 0.5, [(10, 0.25) + cascodes] + pmos_switches + [(6, 1.0) + m5a],
+                            "psdm", ["cascode", "OUT", "VDD", "VBP", "buffer_p", "first", "buffer_n", "switched2",
+                                     "aux_tail"], ["VCP", "cascode", "BUF", "BUF_B", "VBP", "aux_tail"])
 y = top_c + 0.5 + RING + 0.8
 
 # CURRENT SOURCE ROW

@@ -3,8 +3,9 @@ import pathlib
 import sys
 
 import numpy as np
+from scipy import optimize
 
-from lepbridgeamp import measure, rawfile
+from lepbridgeamp import chop, measure, rawfile
 
 
 def run_folder():
@@ -36,17 +37,39 @@ def loop_gains_of(plots):
     return results
 
 
+LOOP_PASSES = ("_off", "_chop")   # nuller disabled, then enabled with the chopper held
+LOOP_GAINS = (1, 2, 4, 8)
+
+
+def loop_figures(gains):
+    """Figures of the loop bench: each pass at each gain, and the worst over both passes."""
+    if len(gains) != len(LOOP_PASSES) * len(LOOP_GAINS):
+        raise measure.MeasureError(f"expected gains 1, 2, 4 and 8 in {len(LOOP_PASSES)} passes, "
+                                   f"found {len(gains)} probe pairs")
+    figures = {}
+    for number, suffix in enumerate(LOOP_PASSES):
+        runs = gains[number * len(LOOP_GAINS):(number + 1) * len(LOOP_GAINS)]
+        margins = [measure.phase_margin(frequency, loop_gain) for frequency, loop_gain in runs]
+        figures[f"pm{suffix}_deg"] = margins[0][0]
+        figures[f"ugb{suffix}_mhz"] = margins[0][1] / 1e6
+        figures[f"pm_g248{suffix}_deg"] = min(margin for margin, _ in margins[1:])
+        for gain, (frequency, loop_gain), (margin, _) in zip(LOOP_GAINS, runs, margins):
+            figures[f"pm_gain{gain}{suffix}_deg"] = margin
+            figures[f"loop_gain{gain}{suffix}_db"] = measure.magnitude_db_at(frequency, loop_gain, 10.0)
+    # The rows hold the worse of the two passes
+    for name in ("pm_deg", "ugb_mhz", "pm_g248_deg"):
+        stem, unit = name.rsplit("_", 1)
+        figures[name] = min(figures[f"{stem}_off_{unit}"], figures[f"{stem}_chop_{unit}"])
+    return figures
+
+
 def loop():
-    gains = loop_gains(run_folder() / "loop.raw")
-    if len(gains) != 4:
-        raise SystemExit(f"benchpost loop: expected gains 1, 2, 4 and 8, found {len(gains)} probe pairs")
-    margins = [measure.phase_margin(frequency, loop_gain) for frequency, loop_gain in gains]
-    report("pm_deg", margins[0][0])
-    report("ugb_mhz", margins[0][1] / 1e6)
-    report("pm_g248_deg", min(margin for margin, _ in margins[1:]))
-    for gain, (frequency, loop_gain), (margin, unity) in zip((1, 2, 4, 8), gains, margins):
-        report(f"pm_gain{gain}_deg", margin)
-        report(f"loop_gain{gain}_db", measure.magnitude_db_at(frequency, loop_gain, 10.0))
+    try:
+        figures = loop_figures(loop_gains(run_folder() / "loop.raw"))
+    except measure.MeasureError as error:
+        raise SystemExit(f"benchpost loop: {error}")
+    for name, value in figures.items():
+        report(name, value)
 
 
 def loop_test():
@@ -179,7 +202,193 @@ def top():
     report("bias_pin_max_v", float(np.max(plot["v(ibias)"])))
 
 
-COMMANDS = {"top": top, "loop": loop, "loop_test": loop_test, "slew": slew, "noise": noise, "icmr": icmr}
+# WHOLE CIRCUIT, CHOPPED
+# Times of benches/top_chop.spice
+CHOP_RISE = 12.03e-6
+OFF_WINDOW = (10e-6, 12e-6)
+SETTLE_WINDOW = (CHOP_RISE, 37e-6)
+CLOCK_4MHZ_WINDOW = (39e-6, 43e-6)
+CLOCK_10MHZ_WINDOW = (43.3e-6, 47e-6)
+STEP_RISE, STEP_FALL, STEP_END = 47.6e-6, 49e-6, 50.4e-6
+STEP_BAND = 2e-3                  # 1% of the 200 mV step at OUT
+LOW_INPUT_WINDOW = (50.4e-6, 60.4e-6)
+HIGH_INPUT_WINDOW = (60.4e-6, 70.4e-6)
+READ_WINDOW = (70.4e-6, 84.375e-6)
+CHOP_FALL = 84.436e-6
+RELEASE_WINDOW = (89.4e-6, 92.3e-6)
+SETTLE_BAND = 100e-6              # at the input
+FINAL_PERIODS = 8
+
+
+def whole_periods(time, phi, start, stop):
+    """First and last rising PHI edge inside the window, and the edges between them."""
+    edges = [edge for edge in chop.rising_edges(time, phi) if start <= edge <= stop]
+    if len(edges) < 2:
+        raise measure.MeasureError(f"no whole chopping period between {start:g} and {stop:g} s")
+    return edges
+
+
+def period_means(time, signal, edges):
+    return [chop.exact_mean(time, signal, begin, end) for begin, end in zip(edges[:-1], edges[1:])]
+
+
+def settled_value(edges, means, skip=2):
+    """Value that the period means settle to, from a fit of final + A exp(-t / tau).
+
+    The first periods after a step are left out, since the main loop is still moving. tau is
+    searched on a grid and the final value and A are fitted for each. Returns the final value
+    and tau.
+    """
+    edges = np.asarray(edges, dtype=float)
+    values = np.asarray(means, dtype=float)[skip:]
+    centres = ((edges[:-1] + edges[1:]) / 2)[skip:]
+    if len(values) < 5:
+        raise measure.MeasureError(f"{len(values)} period means are too few to fit a settling")
+    elapsed = centres - centres[0]
+    period = float(np.mean(np.diff(centres)))
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(elapsed), np.exp(-elapsed / tau)])
+        solution, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+        return float(np.sum((basis @ solution - values) ** 2)), float(solution[0]), float(solution[1])
+
+    # A coarse grid, then a bounded search between the grid points beside the best
+    grid = np.geomspace(period / 2, 100 * period, 400)
+    index = int(np.argmin([fit(tau)[0] for tau in grid]))
+    low, high = grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)]
+    search = optimize.minimize_scalar(lambda log_tau: fit(np.exp(log_tau))[0],
+                                      bounds=(np.log(low), np.log(high)), method="bounded",
+                                      options={"xatol": 1e-6})
+    tau = float(np.exp(search.x))
+    _, final, amplitude = fit(tau)
+    remaining = abs(amplitude) * np.exp(-elapsed[-1] / tau)
+    if tau >= 99 * period and remaining > 5e-6:
+        raise measure.MeasureError("the period means are not settling within the window")
+    return final, tau
+
+
+def settling_from_periods(edges, means, final, band, start):
+    """Time from start to the end of the last chopping period whose mean lies outside the band."""
+    outside = [end for end, mean in zip(edges[1:], means) if abs(mean - final) > band]
+    if not outside:
+        return 0.0
+    if outside[-1] >= edges[-1]:
+        raise measure.MeasureError("the period means have not settled by the end of the window")
+    return outside[-1] - start
+
+
+def sequence_errors(time, clock, phi, sample, enable):
+    """Cycles after EN rises in which PHI or SAMPLE differ from the count of CLK edges.
+
+    The count is 0 in the cycle in which EN rises and one more at each later rising edge.
+    PHI is count bit 2 and SAMPLE is high through counts 1 and 5. Each cycle is read just
+    before the next edge. The check runs from EN's first rise to the last full CLK cycle
+    with EN high.
+    """
+    high = float(np.max(np.asarray(clock, dtype=float)))
+    if high <= 0:
+        raise measure.MeasureError("the clock never rises")
+    middle = high / 2
+    edges = measure.crossings(time, clock, middle, "rise")
+    enable_rise = measure.first_crossing(time, enable, middle, "rise")
+    later = measure.crossings(time, enable, middle, "fall", after=enable_rise)
+    enable_fall = later[0] if later else time[-1]
+    # EN rises just after the clock edge that sets it
+    before = [index for index, edge in enumerate(edges) if edge <= enable_rise]
+    if not before:
+        raise measure.MeasureError("EN rises before any clock edge")
+    start = before[-1]
+    errors = cycles = 0
+    for count, (edge, following) in enumerate(zip(edges[start:], edges[start + 1:])):
+        if following > enable_fall:
+            break
+        at = following - 0.1 * (following - edge)
+        expected_phi = (count % 8) >= 4
+        expected_sample = count % 4 == 1
+        read_phi = np.interp(at, time, phi) > middle
+        read_sample = np.interp(at, time, sample) > middle
+        cycles += 1
+        errors += int(read_phi != expected_phi or read_sample != expected_sample)
+    if cycles < 16:
+        raise measure.MeasureError(f"only {cycles} clock cycles with EN high")
+    return errors, cycles
+
+
+def top_chop():
+    plot = rawfile.read_one(run_folder() / "top_chop.raw")
+    time, out, ref, inp = plot["time"], plot["v(out)"], plot["v(ref)"], plot["v(inp)"]
+    phi = plot["v(xchip.phi)"]
+    offset = (out - ref) / 8
+
+    def mean(signal, window):
+        return chop.exact_mean(time, signal, *window)
+
+    errors, cycles = sequence_errors(time, plot["v(clk)"], phi, plot["v(xchip.sample_seq)"],
+                                     plot["v(xchip.en_seq)"])
+    report("sequence_errors", errors)
+    report("sequence_cycles", cycles)
+
+    off = mean(offset, OFF_WINDOW)
+    report("offset_off_uv", 1e6 * off)
+
+    # Settling, from the mean of each chopping period
+    edges = whole_periods(time, phi, *SETTLE_WINDOW)
+    means = period_means(time, offset, edges)
+    # The first periods carry the release of the preset, so the fit takes the last sixteen
+    final, tau = settled_value(edges, means, skip=len(means) - 2 * FINAL_PERIODS)
+    report("offset_chop_uv", 1e6 * final)
+    report("null_tau_us", 1e6 * tau)
+    report("settle_us", 1e6 * settling_from_periods(edges, means, final, SETTLE_BAND, CHOP_RISE))
+    start_error = means[0] - final
+    report("settle_start_mv", 1e3 * start_error)
+    beyond = [-(mean - final) * np.sign(start_error) for mean in means]
+    report("settle_overshoot_pct", 100 * max(0.0, max(beyond)) / abs(start_error))
+    final_window = (edges[-FINAL_PERIODS - 1], edges[-1])
+    report("idd_chop_ua", -1e6 * mean(plot["i(vdd)"], final_window))
+
+    # Ripple at each clock frequency, the largest peak to peak of one chopping period
+    ripples = {}
+    for name, window in (("ripple_8mhz_mv", final_window), ("ripple_4mhz_mv", CLOCK_4MHZ_WINDOW),
+                         ("ripple_10mhz_mv", CLOCK_10MHZ_WINDOW)):
+        edges = whole_periods(time, phi, *window)
+        ripples[name] = 1e3 * max(chop.peak_to_peak(time, out, begin, end)
+                                  for begin, end in zip(edges[:-1], edges[1:]))
+        report(name, ripples[name])
+    report("ripple_clock_mv", max(ripples["ripple_4mhz_mv"], ripples["ripple_10mhz_mv"]))
+
+    # Gain-4 step, 1% settling of each edge against OUT's mean over the 0.8 us before the next
+    high = mean(out, (STEP_FALL - 0.8e-6, STEP_FALL))
+    low = mean(out, (STEP_END - 0.8e-6, STEP_END))
+    before_fall = time < STEP_FALL
+    rise = measure.settling_time(time[before_fall], out[before_fall], high, STEP_BAND, STEP_RISE)
+    fall = measure.settling_time(time[time < STEP_END], out[time < STEP_END], low, STEP_BAND, STEP_FALL)
+    report("step_mv", 1e3 * (high - low))
+    report("step_rise_ns", 1e9 * rise)
+    report("step_fall_ns", 1e9 * fall)
+    report("step_settle_ns", 1e9 * max(rise, fall))
+
+    # Input range at gain 1, settled values from each segment
+    offsets = []
+    for name, window in (("offset_020_uv", LOW_INPUT_WINDOW), ("offset_070_uv", HIGH_INPUT_WINDOW)):
+        edges = whole_periods(time, phi, *window)
+        value, _ = settled_value(edges, period_means(time, out - inp, edges))
+        offsets.append(1e6 * value)
+        report(name, offsets[-1])
+    report("offset_range_uv", measure.worst_by_magnitude(offsets))
+
+    # Offset read in TM 01
+    edges = whole_periods(time, phi, *READ_WINDOW)
+    read = period_means(time, plot["v(test)"] - ref, edges)
+    report("offset_read_chop_uv", 1e6 * settled_value(edges, read)[0])
+    report("offset_read_chop_last_uv", 1e6 * read[-1])
+    enable = plot["v(xchip.en_seq)"]
+    cleared = measure.first_crossing(time, enable, float(np.max(enable)) / 2, "fall", after=CHOP_FALL - 5e-9)
+    report("clear_ns", 1e9 * (cleared - CHOP_FALL))
+    report("release_error_uv", 1e6 * (mean(offset, RELEASE_WINDOW) - off))
+
+
+COMMANDS = {"top": top, "loop": loop, "loop_test": loop_test, "slew": slew, "noise": noise, "icmr": icmr,
+            "top_chop": top_chop}
 
 
 def main(argv=None):

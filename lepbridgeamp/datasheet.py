@@ -15,6 +15,7 @@ END = "<!-- end of the generated results table -->"
 # Each column of the table is one run's spec/values.csv. The extracted run is the one that
 # make check has just made, so the committed tables are checked against every CI run.
 SIGNOFF_VALUES = ROOT / "build" / "signoff" / "lepbridgeamp" / "spec" / "values.csv"
+PENDING = ROOT / "signoff" / "pending"
 RUNS = [
     ("schematic", ROOT / "runs" / "signoff-schematic.csv", "runs/signoff-schematic.md",
      "every block from its schematic"),
@@ -34,6 +35,23 @@ def read_limits(paths=LIMIT_FILES):
                          "unit": spec.get("unit", ""), "stretch": bool(spec.get("stretch", False)),
                          "figure": spec.get("figure", ""), "about": spec.get("about", ""),
                          "samples": spec.get("samples")})
+    return rows
+
+
+# PENDING ROWS
+# A row of signoff/pending that has no figure yet is printed as pending; any other row
+# without a figure stops the datasheet.
+def read_pending(path=PENDING, name="lepbridgeamp"):
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
+            rows[parts[2]] = reason.strip()
+        elif len(parts) == 1:
+            rows[key] = reason.strip()
     return rows
 
 
@@ -111,9 +129,9 @@ def figure_text(entries, row):
     return f"{number(value)} ({corner})"
 
 
-def status_text(entries, row):
+def status_text(entries, row, pending=()):
     if not entries:
-        status = "not measured"
+        status = "pending" if row["name"] in pending else "not measured"
     elif row["min"] is None and row["max"] is None:
         status = "printed"
     else:
@@ -122,14 +140,15 @@ def status_text(entries, row):
 
 
 # TABLE
-def table(runs=RUNS, limits=None):
+def table(runs=RUNS, limits=None, pending=None):
     limits = read_limits() if limits is None else limits
+    pending = read_pending() if pending is None else pending
     columns = [(label, read_values(path)) for label, path, _, _ in runs]
     head = "| row | limit | " + " | ".join(f"{label}, worst (corner)" for label, _ in columns) + f" | status, {columns[-1][0]} |"
     lines = [head, "|" + "---|" * (3 + len(columns))]
     for row in limits:
         figures = [figure_text(values.get(row["name"], []), row) for _, values in columns]
-        status = status_text(columns[-1][1].get(row["name"], []), row)
+        status = status_text(columns[-1][1].get(row["name"], []), row, pending)
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(figures) + f" | {status} |")
     notes = [f"- {label}: {source}, {description}." for label, _, source, description in runs]
     return "\n".join(lines + [""] + notes)
@@ -152,6 +171,8 @@ def source_of(row):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model"
+    if bench == "logic":
+        return "RTL"
     return "extracted"
 
 
@@ -162,11 +183,14 @@ def spread(entries):
     return min(values), (sum(typical) / len(typical) if typical else None), max(values)
 
 
-def electrical_table(values, limits, run_label):
+def electrical_table(values, limits, run_label, pending=()):
     lines = ["| row | conditions | min | typ | max | limit | source |",
              "|---|---|---|---|---|---|---|"]
     for row in limits:
         entries = values.get(row["name"], [])
+        if not entries and row["name"] in pending:
+            lines.append(f"| {row['name']} | {row['about']} | | | | {limit_text(row)} | pending |")
+            continue
         if not entries:
             raise ValueError(f"row {row['name']} has no figure in the {run_label} run")
         least, typical, greatest = spread(entries)
@@ -196,12 +220,13 @@ def worst_text(values, limits, name):
     return f"{quantity(value, row['unit'])} at {corner}"
 
 
-def datasheet(run=RUNS[-1], limits=None, template=TEMPLATE):
+def datasheet(run=RUNS[-1], limits=None, template=TEMPLATE, pending=None):
     limits = read_limits() if limits is None else limits
+    pending = read_pending() if pending is None else pending
     label, path, record, description = run
     values = read_values(path)
     text = Path(template).read_text()
-    fields = {"electrical_table": electrical_table(values, limits, label), "record": record,
+    fields = {"electrical_table": electrical_table(values, limits, label, pending), "record": record,
               "description": description}
     for row in limits:
         fields[f"limit:{row['name']}"] = limit_text(row)

@@ -242,6 +242,11 @@ vgain0 gain0_drive 0 {gain0}
 """
 GAIN_CODES = {1: ("0", "0"), 2: ("0", "{vdd}"), 4: ("{vdd}", "0"), 8: ("{vdd}", "{vdd}")}
 
+# The model is of the amplifier with CHOP = 0: the top cell's CHOP and CLK pins low, and the
+# open-loop fixture's sequencer sources low
+CHOP_OFF = {True: "vchop chop_drive 0 0\nvclk clk_drive 0 0",
+            False: "vphi phi_drive 0 0\nvsample sample_drive 0 0\nven en_drive 0 0"}
+
 
 def deck(title, header, netlist, body, top_cell=True, gain=1):
     gain1, gain0 = GAIN_CODES[gain]
@@ -256,6 +261,7 @@ def deck(title, header, netlist, body, top_cell=True, gain=1):
         lines += [f".include {ROOT / 'benches' / 'include' / 'fixture.spice'}",
                   f".include {ROOT / 'benches' / 'include' / 'open_loop.spice'}"]
     lines.append(SOURCES.format(gain1=gain1, gain0=gain0).rstrip())
+    lines.append(CHOP_OFF[top_cell])
     lines += [body.strip(), ".end", ""]
     return "\n".join(lines)
 
@@ -285,7 +291,9 @@ write model_slew.raw v(out)
 .endc
 """
 
+# The configuration sets KLU for every run, and ngspice has no .noise with KLU
 NOISE = """vbridge bridge 0 dc 0.6 ac 1
+.options sparse
 .control
 set num_threads=1
 noise v(out) vbridge dec 20 10 1meg

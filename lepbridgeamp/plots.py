@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from lepbridgeamp import datasheet, measure, model, rawfile
+from lepbridgeamp import benchpost, datasheet, measure, model, rawfile
 from lepbridgeamp.benchpost import loop_gains
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,11 +19,12 @@ SIZE = (6.0, 3.5)
 LARGEST_BYTES = 300_000
 
 # RUN CONTENTS
-PROBE_GAINS = (1, 2, 4, 8)          # probe pairs of loop.raw, in this order
+PROBE_GAINS = benchpost.LOOP_GAINS  # probe pairs of loop.raw, in this order, in each pass
 LOOP_SHOWN = (1, 8)
 LOOP_CORNERS = ("tt", "ss_hot", "ff_hot")
 NOISE_CORNERS = ("tt", "ss_hot", "ff_cold")
 HISTOGRAM_CORNERS = ("tt", "ff_hot")
+SETTLING_CORNERS = ("tt", "ss_hot", "ff_cold")
 SAMPLES = 30
 GAIN_ERROR_ROW = "gain_error_gain8"
 MODEL_CORNER = "tt"
@@ -185,9 +186,11 @@ def plot_loop_gain(run_folder, doc_folder=DOC):
     for corner, folder in zip(LOOP_CORNERS, folders):
         path = need_file(folder / "loop.raw")
         gains = loop_gains(path)
-        if len(gains) != len(PROBE_GAINS):
-            raise PlotError(f"{path}: {len(gains)} probe pairs, expected gains 1, 2, 4 and 8")
-        for gain, (frequency, loop_gain) in zip(PROBE_GAINS, gains):
+        if len(gains) != len(benchpost.LOOP_PASSES) * len(PROBE_GAINS):
+            raise PlotError(f"{path}: {len(gains)} probe pairs, expected gains 1, 2, 4 and 8 in "
+                            f"{len(benchpost.LOOP_PASSES)} passes")
+        # The first pass has the nuller off, as with CHOP = 0
+        for gain, (frequency, loop_gain) in zip(PROBE_GAINS, gains[:len(PROBE_GAINS)]):
             if gain not in LOOP_SHOWN:
                 continue
             phase = np.degrees(np.unwrap(np.angle(loop_gain)))
@@ -206,7 +209,7 @@ def plot_loop_gain(run_folder, doc_folder=DOC):
     phase_axes.set_ylim(-360, 20)
     phase_axes.set_yticks(range(-360, 1, 90))
     magnitude_axes.legend(ncol=2, loc="lower left")
-    magnitude_axes.set_title(f"Loop gain at gains 1 and 8, {kind}")
+    magnitude_axes.set_title(f"Loop gain at gains 1 and 8, CHOP = 0, {kind}")
     return finish(plt, figure, pathlib.Path(doc_folder) / "plot_loop_gain.png", [f"the signoff run {run_folder}"])
 
 
@@ -311,6 +314,40 @@ def plot_gain8_histogram(run_folder, doc_folder=DOC):
                   [f"the signoff run {run_folder}"])
 
 
+# CHOPPED SETTLING
+def settling_error(path):
+    """Time from CHOP rising and each chopping period's input offset less the settled one, in uV."""
+    plot = rawfile.read_one(need_file(path))
+    time, phi = plot["time"], plot["v(xchip.phi)"]
+    offset = (plot["v(out)"] - plot["v(ref)"]) / 8
+    edges = benchpost.whole_periods(time, phi, *benchpost.SETTLE_WINDOW)
+    means = benchpost.period_means(time, offset, edges)
+    final, _ = benchpost.settled_value(edges, means, skip=len(means) - 2 * benchpost.FINAL_PERIODS)
+    ends = np.array(edges[1:]) - benchpost.CHOP_RISE
+    return ends, 1e6 * (np.array(means) - final)
+
+
+def plot_chop_settling(run_folder, doc_folder=DOC):
+    plt = pyplot()
+    run_folder = need_folder(run_folder, "run folder")
+    folders = [need_folder(run_folder / "top_chop" / corner, "top_chop corner folder")
+               for corner in SETTLING_CORNERS]
+    kind = run_kind(folders)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, folder, width in zip(SETTLING_CORNERS, folders, (1.6, 0.9, 0.9)):
+        ends, error = settling_error(folder / "top_chop.raw")
+        axes.semilogy(1e6 * ends, np.maximum(np.abs(error), 0.1), marker=".", linewidth=width, label=corner)
+    axes.axhline(1e6 * benchpost.SETTLE_BAND, color="black", linestyle="--", linewidth=1.0)
+    axes.text(0.99, 1e6 * benchpost.SETTLE_BAND, "100 uV band ", transform=axes.get_yaxis_transform(),
+              ha="right", va="bottom", fontsize=7)
+    axes.set_xlabel("time from CHOP rising (us)")
+    axes.set_ylabel("offset less its settled value (uV)")
+    axes.legend(loc="upper right")
+    axes.set_title(f"Chopped offset settling at gain 8 from 4 mV, {kind}")
+    return finish(plt, figure, pathlib.Path(doc_folder) / "plot_chop_settling.png",
+                  [f"the signoff run {run_folder}"])
+
+
 # COMMAND
 def draw(run_folder, model_folder, doc_folder=DOC):
     run_folder = need_folder(run_folder, "run folder")
@@ -318,7 +355,8 @@ def draw(run_folder, model_folder, doc_folder=DOC):
     return [plot_loop_gain(run_folder, doc_folder),
             plot_step(model_folder, doc_folder),
             plot_noise(run_folder, model_folder, doc_folder),
-            plot_gain8_histogram(run_folder, doc_folder)]
+            plot_gain8_histogram(run_folder, doc_folder),
+            plot_chop_settling(run_folder, doc_folder)]
 
 
 def main(argv=None):

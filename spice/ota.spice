@@ -1,4 +1,4 @@
-.subckt ota VDD VSS INP INN OUT VBP VCP BUF BUF_B PD IMON
+.subckt ota VDD VSS INP INN OUT VBP VCP BUF BUF_B PD IMON NULLP NULLN
 
 * TAIL
 * Sizes of this block are from doc/sizing.md
@@ -33,6 +33,18 @@ xwell_bottom_7 well_bottom_6 well_bottom_7 VSS sky130_fd_pr__res_high_po w=0.35 
 xwell_bottom_8 well_bottom_7 well_bottom_8 VSS sky130_fd_pr__res_high_po w=0.35 l=97
 xwell_bottom_9 well_bottom_8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=97
 xwell_bypass well tail sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ keeps the well with the tail on a falling edge, bottom plate on the tail
+
+* AUXILIARY PAIR
+* Nulling input of the chopped mode. NULLP acts as a second non-inverting input, scaled by
+* gm_aux/gm1 = 1/10: one tenth of a pair side at the pair's current density. Its gates sit at
+* the nuller's output level, well below INP, so it needs no forward well bias and its n-well
+* is tied to its own common source. Junction areas and perimeters are those of the drawing,
+* where each unit is eight fingers of 3 um and M5A four of 6 um, with shared columns.
+xm5a aux_tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ 3 uA, 0.3 of a tail unit
+xm1a_1 first NULLP aux_tail aux_tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=3.48 as=3.48 pd=26.32 ps=26.32  $ two 24/0.3 units a side, 1.5 uA
+xm1a_2 first NULLP aux_tail aux_tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=3.48 as=3.48 pd=26.32 ps=26.32
+xm2a_1 mirror NULLN aux_tail aux_tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=3.48 as=3.48 pd=26.32 ps=26.32
+xm2a_2 mirror NULLN aux_tail aux_tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * MIRROR LOAD
 xm3_1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ load unit, density of M6

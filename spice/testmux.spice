@@ -1,4 +1,4 @@
-.subckt testmux VDD VSS TM1 TM0 INP REF INP_INT OUT IMON TEST PD PD_B BUF BUF_B
+.subckt testmux VDD VSS TM1 TM0 INP REF INP_INT OUT IMON TEST PD PD_B BUF BUF_B MON
 
 * INPUT INVERTERS
 * Logic pfets are 0.25 um long because at 0.15 um they leak up to 200 nA per um at ff 125 C.
@@ -43,8 +43,9 @@ xbuf_b_p BUF_B buf_mid VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.3
 xbuf_b_n BUF_B buf_mid VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MONITOR DRIVER
-xmonitor_p monitor monitor_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only the small IMON gate
-xmonitor_n monitor monitor_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MON also tells the sequencer that TM 10 ignores CHOP
+xmonitor_p MON monitor_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the small IMON gate and one cell input
+xmonitor_n MON monitor_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT SELECT GATES
 * INP gate, on unless BUF
@@ -64,7 +65,7 @@ xout_n3 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=
 xout_n4 OUT BUF TEST VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * IMON gate, 420 ohm at 0.6 V, ss -40 C, 1.62 V
 * Widths of 3 to 5 um leak five to thirteen times more with IMON at VDD at ff 125 C, so 8 um is used.
-ximon_n IMON monitor TEST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ximon_n IMON MON TEST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * WIRE LOADS
 * Estimated at 0.1 fF per um of route until the block is drawn
@@ -72,6 +73,7 @@ cwire_test TEST VSS 20f
 cwire_inp_int INP_INT VSS 10f
 cwire_out OUT VSS 15f
 cwire_imon IMON VSS 10f
+cwire_mon MON VSS 20f
 cwire_pd PD VSS 30f
 cwire_pd_b PD_B VSS 30f
 cwire_buf BUF VSS 30f

@@ -96,3 +96,19 @@ def test_datasheet_refuses_a_row_without_figures():
     with pytest.raises(ValueError, match="printed_only"):
         datasheet.datasheet(run, LIMITS, CASES / "template.md.in")
 
+
+
+# PENDING ROWS
+def test_pending_list_gives_this_configuration_rows_and_plain_keys():
+    pending = datasheet.read_pending(CASES / "pending")
+    assert pending == {"printed_only": "no bench prints it yet", "spare_key": "a row of the project's own"}
+
+
+def test_pending_row_without_figures_is_printed_as_pending():
+    run = ("test", CASES / "two_runs_a.csv", "a.md", "a test run")
+    pending = datasheet.read_pending(CASES / "pending")
+    text = datasheet.datasheet(run, LIMITS, CASES / "template.md.in", pending)
+    assert "| printed_only |" in text and text.split("| printed_only |")[1].splitlines()[0].endswith("| pending |")
+    runs = [run]
+    line = next(line for line in datasheet.table(runs, LIMITS, pending).splitlines() if line.startswith("| printed_only"))
+    assert line.endswith("| pending (stretch) |")

@@ -125,3 +125,10 @@ def test_noise_plot_without_a_corner_fails(tmp_path):
     write_noise_raw(model_run / "tt" / "model_noise.raw", 1.0)
     with pytest.raises(PlotError, match="ss_hot does not exist"):
         plots.plot_noise(run, model_run, tmp_path / "doc")
+
+
+# CHOPPED SETTLING
+def test_chop_settling_needs_every_corner_folder(tmp_path):
+    (tmp_path / "top_chop" / "tt").mkdir(parents=True)
+    with pytest.raises(PlotError, match="top_chop corner folder"):
+        plots.plot_chop_settling(tmp_path, tmp_path / "doc")

@@ -1,0 +1,267 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from lepbridgeamp import chop, measure, rawfile
+from lepbridgeamp.measure import MeasureError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "chop"
+PERIOD = 1e-6
+
+
+# RAW FILES
+def write_raw(path, plotname, columns, is_complex=False):
+    """An ngspice ASCII raw file of one plot; the first column is the scale."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = ["Title: test", "Date: today", f"Plotname: {plotname}",
+             f"Flags: {'complex' if is_complex else 'real'}", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+
+    def text(value):
+        return f"{value.real:.15e},{value.imag:.15e}" if is_complex else f"{value:.15e}"
+
+    for point in range(points):
+        for index, name in enumerate(names):
+            value = columns[name][point]
+            lines.append(f"{point}\t{text(value)}" if index == 0 else f"\t{text(value)}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def chopped_record(offset_uv, ripple_mv, periods=12, points_per_period=400, gain=8):
+    """OUT settled at REF + gain times offset_uv, with a square ripple of ripple_mv in step with PHI."""
+    time = np.linspace(0, periods * PERIOD, periods * points_per_period + 1)
+    phase = (time / PERIOD) % 1
+    phi = np.where(phase < 0.5, 0.0, 1.8)
+    ref = np.full_like(time, 0.6)
+    square = np.where(phase < 0.5, 0.5, -0.5) * ripple_mv * 1e-3
+    out = ref + gain * offset_uv * 1e-6 + square
+    return time, phi, out, ref
+
+
+def chop_columns(time, phi, out, ref):
+    level = np.full_like(time, 0.7)
+    swing = np.full_like(time, 2.5e-3)
+    return {"time": time, "v(out)": out, "v(ref)": ref, "v(phi)": phi,
+            "v(nullp)": level + swing / 2, "v(nulln)": level - swing / 2,
+            "v(xnuller.int_p)": level + 0.001, "v(xnuller.int_n)": level - 0.001,
+            "i(vdd)": np.full_like(time, -150e-6), "i(vsupply_nuller)": np.full_like(time, 5e-6),
+            "i(vsupply_chopdrive)": np.full_like(time, 1.5e-6)}
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+# WINDOW
+def test_last_periods_span_whole_periods_ending_at_the_last_edge():
+    time, phi, _, _ = chopped_record(0, 0, periods=12)
+    start, stop = chop.last_periods(time, phi, 8)
+    assert stop - start == pytest.approx(8 * PERIOD, rel=1e-6)
+    # The edge is a step between two samples, crossed halfway
+    assert stop == pytest.approx(11.5 * PERIOD - PERIOD / 800, rel=1e-6)
+
+
+def test_a_record_of_fewer_than_eight_periods_fails():
+    time, phi, _, _ = chopped_record(0, 0, periods=8)
+    with pytest.raises(MeasureError, match="7 whole periods"):
+        chop.last_periods(time, phi, 8)
+
+
+def test_a_clock_that_does_not_toggle_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError, match="toggle"):
+        chop.last_periods(time, np.zeros_like(time), 8)
+
+
+# AVERAGES
+def test_mean_over_whole_periods_removes_a_square_ripple():
+    time, phi, out, ref = chopped_record(25.0, 1.0)
+    start, stop = chop.last_periods(time, phi)
+    assert chop.input_offset_uv(time, out, ref, start, stop) == pytest.approx(25.0, abs=1e-6)
+
+
+def test_mean_over_half_a_period_keeps_the_ripple():
+    time, _, out, ref = chopped_record(0.0, 1.0)
+    # The first half of a period is 0.5 mV high at OUT, 62.5 uV at the input
+    assert chop.input_offset_uv(time, out, ref, 2.1e-6, 2.4e-6) == pytest.approx(62.5, rel=1e-6)
+    assert chop.input_offset_uv(time, out, ref, 2.6e-6, 2.9e-6) == pytest.approx(-62.5, rel=1e-6)
+
+
+def test_offset_is_referred_to_the_input_by_the_gain_of_eight():
+    time, phi, out, ref = chopped_record(10.0, 0.0)
+    start, stop = chop.last_periods(time, phi)
+    assert chop.input_offset_uv(time, out, ref, start, stop) == pytest.approx(10.0, rel=1e-9)
+    assert chop.input_offset_uv(time, out, ref, start, stop, gain=4) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_out_below_ref_gives_a_negative_offset():
+    time, phi, out, ref = chopped_record(-40.0, 0.3)
+    start, stop = chop.last_periods(time, phi)
+    assert chop.input_offset_uv(time, out, ref, start, stop) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_exact_mean_keeps_a_narrow_spike():
+    # A 1 ns spike of 1 V on an otherwise zero record of 1 us, sampled only around the spike
+    time = np.array([0, 0.5e-6, 0.5e-6 + 1e-12, 0.501e-6 - 1e-12, 0.501e-6, 1e-6])
+    signal = np.array([0, 0, 1, 1, 0, 0])
+    assert chop.exact_mean(time, signal, 0, 1e-6) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_exact_mean_of_a_ramp_between_grid_points():
+    time = np.linspace(0, 1, 11)
+    assert chop.exact_mean(time, 3 * time, 0.05, 0.95) == pytest.approx(1.5, rel=1e-12)
+
+
+def test_window_outside_the_record_is_an_error():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="outside"):
+        chop.exact_mean(time, time, 0.5, 1.5)
+    with pytest.raises(MeasureError, match="outside"):
+        chop.peak_to_peak(time, time, -0.1, 0.5)
+
+
+def test_peak_to_peak_of_a_triangle():
+    time = np.linspace(0, 4e-6, 4001)
+    triangle = 0.6 + 0.4e-3 * (2 * np.abs((time / PERIOD) % 1 - 0.5) - 0.5)
+    assert chop.peak_to_peak(time, triangle, 0.0, 4e-6) == pytest.approx(0.4e-3, rel=1e-3)
+
+
+def test_drift_of_a_settling_record():
+    time = np.linspace(0, 8e-6, 8001)
+    ref = np.full_like(time, 0.6)
+    # Input offset rising linearly by 2 uV per microsecond
+    out = ref + 8 * 2e-6 * time / 1e-6
+    assert chop.drift_uv(time, out, ref, 0.0, 8e-6) == pytest.approx(8.0, rel=1e-6)
+    assert chop.drift_uv(time, ref + 8e-5, ref, 0.0, 8e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_gain_of_zero_is_an_error():
+    time, phi, out, ref = chopped_record(1.0, 0.0)
+    with pytest.raises(MeasureError, match="positive"):
+        chop.input_offset_uv(time, out, ref, 0, 1e-6, gain=0)
+
+
+# CHOP BENCH
+def test_chop_reads_offset_ripple_and_the_nuller(tmp_path, monkeypatch, capsys):
+    time, phi, out, ref = chopped_record(-12.0, 0.8)
+    write_raw(tmp_path / "chop.raw", "Transient Analysis", chop_columns(time, phi, out, ref))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    chop.chop()
+    values = figures(capsys.readouterr().out)
+    assert values["offset_uv"] == pytest.approx(-12.0, abs=1e-4)
+    assert values["ripple_mv"] == pytest.approx(0.8, rel=1e-6)
+    assert values["drift_uv"] == pytest.approx(0.0, abs=1e-4)
+    assert values["null_swing_mv"] == pytest.approx(2.5, rel=1e-6)
+    assert values["null_moved_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert values["integrator_diff_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert values["integrator_level_v"] == pytest.approx(0.7, rel=1e-9)
+    assert values["nuller_ua"] == pytest.approx(5.0, rel=1e-9)
+    assert values["chopdrive_ua"] == pytest.approx(1.5, rel=1e-9)
+    assert values["supply_ua"] == pytest.approx(150.0, rel=1e-9)
+
+
+def test_chop_fails_without_the_phase_clock(tmp_path, monkeypatch):
+    time, phi, out, ref = chopped_record(0.0, 0.0)
+    columns = chop_columns(time, phi, out, ref)
+    del columns["v(phi)"]
+    write_raw(tmp_path / "chop.raw", "Transient Analysis", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(KeyError, match="v\\(phi\\)"):
+        chop.chop()
+
+
+def test_chop_fails_on_a_short_record(tmp_path, monkeypatch):
+    time, phi, out, ref = chopped_record(0.0, 0.0, periods=6)
+    write_raw(tmp_path / "chop.raw", "Transient Analysis", chop_columns(time, phi, out, ref))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="8 are needed"):
+        chop.chop()
+
+
+def test_chop_fails_on_a_garbled_raw_file(tmp_path, monkeypatch):
+    (tmp_path / "chop.raw").write_bytes((CASES / "garbled.raw").read_bytes())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(rawfile.RawFileError, match="unreadable value"):
+        chop.chop()
+
+
+def test_chop_fails_without_a_raw_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(rawfile.RawFileError, match="cannot read"):
+        chop.chop()
+
+
+def test_chop_needs_its_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        chop.chop()
+
+
+# NULLING LOOP
+def probe_runs(y11, y12, y21, y22):
+    """Node voltages and probe current of both Tian injections into a two-port."""
+    # Unknowns are V(x), V(y) and the probe current from x to y
+    matrix = np.array([[y12, y11, -1], [y22, y21, 1], [1, -1, 0]], dtype=complex)
+    voltage_run = np.linalg.solve(matrix, np.array([0, 0, 1], dtype=complex))
+    current_run = np.linalg.solve(matrix, np.array([1, 0, 0], dtype=complex))
+    return voltage_run, current_run
+
+
+def single_pole_runs(dc_gain, pole, frequency, current_sign=1):
+    """Differential probe runs of a unilateral loop dc_gain / (1 + j f / pole).
+
+    The amplifier side draws nothing and the return side is a transconductance into 10 kOhm.
+    Each line carries half the differential voltage; the NULLN line's sources face the other way.
+    """
+    load = 1e-4
+    runs = [np.empty((3, len(frequency)), dtype=complex) for _ in range(2)]
+    for index, at in enumerate(frequency):
+        loop = dc_gain / (1 + 1j * at / pole)
+        for run, values in zip(runs, probe_runs(0, 0, loop * load, load)):
+            run[:, index] = values
+    columns = []
+    for x, y, probe in runs:
+        columns.append({"frequency": frequency.astype(complex), "v(nullp)": x / 2, "v(nulln)": -x / 2,
+                        "v(nullp_ota)": y / 2, "v(nulln_ota)": -y / 2,
+                        "i(vprobe_p)": probe, "i(vprobe_n)": current_sign * probe})
+    return columns
+
+
+def test_null_loop_figures_of_a_single_pole_loop(tmp_path):
+    frequency = np.logspace(-1, 8, 361)
+    voltage_run, current_run = single_pole_runs(3000.0, 6.0, frequency)
+    for name, columns in (("v.raw", voltage_run), ("i.raw", current_run)):
+        write_raw(tmp_path / name, "AC Analysis", columns, is_complex=True)
+    margin, unity, gain_db = chop.null_loop_figures(rawfile.read_one(tmp_path / "v.raw"),
+                                                    rawfile.read_one(tmp_path / "i.raw"))
+    assert unity == pytest.approx(6.0 * np.sqrt(3000.0 ** 2 - 1), rel=2e-3)
+    assert margin == pytest.approx(90.0, abs=0.2)
+    assert gain_db == pytest.approx(20 * np.log10(3000.0 / np.sqrt(1 + (0.1 / 6) ** 2)), abs=0.01)
+
+
+def test_null_loop_current_of_the_nulln_line_counts_with_its_sign(tmp_path):
+    frequency = np.logspace(-1, 8, 361)
+    voltage_run, current_run = single_pole_runs(3000.0, 6.0, frequency, current_sign=-1)
+    for name, columns in (("v.raw", voltage_run), ("i.raw", current_run)):
+        write_raw(tmp_path / name, "AC Analysis", columns, is_complex=True)
+    # The NULLN line's current cancels the NULLP line's, which reads as an amplifier input that
+    # takes the whole injection: no loop gain, so no crossover
+    with pytest.raises(MeasureError):
+        chop.null_loop_figures(rawfile.read_one(tmp_path / "v.raw"), rawfile.read_one(tmp_path / "i.raw"))
+
+
+def test_null_loop_needs_two_probe_pairs(tmp_path, monkeypatch):
+    frequency = np.logspace(-1, 8, 91)
+    voltage_run, _ = single_pole_runs(3000.0, 6.0, frequency)
+    write_raw(tmp_path / "null_loop.raw", "AC Analysis", voltage_run, is_complex=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="two probe pairs"):
+        chop.null_loop()

@@ -109,3 +109,115 @@ Each entry is a failure met while the design was built, found with one bench at 
 - **Seen:** the faults check of signoff/lepbridgeamp.toml ended in ERROR in a clean-clone CI run after the OTA was drawn, because the patch for miller_cap_wrong_node no longer applied to spice/ota.spice.
 - **Cause:** the patch was written against the first-cut schematic, and once the OTA was simulated extracted, a change to the schematic alone would only have broken LVS.
 - **Fix:** the patch moves Cc to the mirror node in spice/ota.spice and in layout/ota.py together, and the fault rebuilds the GDS. LVS matches and the loop bench reads -23.6 degrees at tt, so row phase_margin catches it.
+
+## Chopped mode
+
+The entries below were met while the chopped mode was built. Unless an entry says otherwise, the nuller, the chopper driver and the sequencer are schematic (the sequencer as the kit's standard-cell transistors), and the OTA and ladder are extracted where the entry says so.
+
+### Bias currents of narrow mirror devices
+
+- **Seen:** operating point of the first nuller alone (scratch bench, schematic, tt): 0.47 uA from a 2/1 pfet meant to copy a fortieth of the 80/1 VBP unit (0.25 uA), 0.66 uA from a 4/1 meant for 0.5 uA. The sinks then outran the pair and the folding nodes sat at 50 mV. VCM fell to 44 mV at ss_cold.
+- **Cause:** pfet_01v8 below about 8 um wide carries far more current per width than the 80 um unit, so width ratios are no current ratios.
+- **Fix:** every bias current of the nuller is a whole number of one measured unit (PMOS 8/2, 0.39 uA from VBP at all five corners, and an NMOS unit of 8/8).
+
+### SAMPLE came out inverted
+
+- **Seen:** null_loop bench, tt, schematic: the held levels sat 0.7 V below the integrator and the loop gain read 0 dB.
+- **Cause:** SAMPLE was taken two inverters after the NAND of SAMPLE_IN and the enable, which is the NAND itself.
+- **Fix:** SAMPLE through a transmission gate and one inverter, SAMPLE_B through two, as the phases are.
+
+### A node named like a port
+
+- **Seen:** scratch bench of the chopper driver, tt: 80 uA from VDD with the clocks stopped.
+- **Cause:** ngspice node names are case-insensitive, so the internal NAND output sample_b was the port SAMPLE_B, and the NAND fought the output inverter.
+- **Fix:** the node is sample_nand. A script listed every internal name of spice/nuller.spice and spice/chopdrive.spice that differs from a port only in case, and found none left.
+
+### Non-overlap gap spread threefold over the corners
+
+- **Seen:** scratch bench of the chopper driver with the nuller as load: gap from PH1 falling to PH2 rising of 7.4 ns at tt, 13.8 ns at ss_cold and 4.8 ns at ff_hot with an RC-starved inverter and cross-coupled NOR gates. With the resistor beside the switch and MIM delay capacitors it was 4.6 ns at ss_cold and 2.1 ns at ff_cold.
+- **Cause:** the NOR gates' stacked pfets and an inverter's threshold set most of the delay, and they spread more than twofold between ss_cold and ff_hot. MIM (+17% at ss) and res_high_po (+12%) move the same way, so an RC of the two spreads 1.7 to 1.9-fold.
+- **Fix:** NAND gating, a gap of an RC rise and an RC fall, each switched by a sharp edge so the two thresholds cancel, and delay capacitors that are pfets in accumulation (oxide capacitance, 115 to 135 fF for 16 um2 at every corner). The gap is now 2.41 ns (ff_cold) to 4.23 ns (ss_cold).
+
+### Nulling loop gain read 0 dB through one line
+
+- **Seen:** null_loop bench, tt, schematic: 0.13 dB at DC and a crossover of 0.9 kHz with the Tian probe on NULLP alone.
+- **Cause:** the nulling loop is differential, and with NULLN still joined its half closes the loop around the probe.
+- **Fix:** probe sources on both lines, facing opposite ways, and the loop gain from the differential voltages and the mean probe current.
+
+### Residual offset from cascode mismatch behind the output chopper
+
+- **Seen:** chop bench, tt, schematic, 5 mismatch samples, first folded cascode: residual offsets of -140 to +120 uV once extrapolated to the settled loop. 1 mV in series with one NMOS cascode's gate gave -45 uV of chopped offset on a nominal run, 1 mV on a PMOS cascode -3.6 uV, 1 mV on the pair nothing.
+- **Cause:** the cascodes sit after the output chopper. Their VGS mismatch moves each folding node by that much at every chopper edge, which the folding node's conductance and capacitance turn into a demodulated current. With the pair at L = 0.3 um and five sinks on each folding node, 1 mV cost 45 uV.
+- **Fix:** the pair is cascoded by pfets with their gates on VSS in the pair's well, the sinks are cascoded on the cascodes' gate line, the output and load choppers break before they make, and the cascodes are 16/4. 1 mV now costs 13.4 uV (NMOS) and 2.6 uV (PMOS) on a nominal run at tt, and the stage's gain rose from 50 to 78 dB of nulling loop gain.
+
+### Preset through the hold switch
+
+- **Seen:** chop bench, tt, mismatch: the record began 50 to 85 uV from the chopped equilibrium and drifted by up to 5 uV over the last 8 periods.
+- **Cause:** the bench forced NULLP and NULLN and relied on SAMPLE to carry them to the integrator. At the operating point the stage's offset current (up to 0.1 uA) flowed through the hold switch and left the integrator 0.7 mV away. The plain mean of the two held phases was also off, since the aux pair is far from linear at the 70 mV that a held phase reaches.
+- **Fix:** the bench forces the integrator's nodes too, and presets their difference by one secant step towards a nulled OUT from NULLP = NULLN, at the held phases' common-mode level.
+
+### Ripple from the track window
+
+- **Seen:** chop bench, tt, mismatch: OUT ripple of 0.59 to 1.37 mV peak to peak. With the window cut to the last 36 to 61 ns of SAMPLE_IN, 8 mV in series with one pair gate (nominal devices, tt) still gave 1.90 mV at CLK 4 MHz against 0.66 mV at 8 MHz.
+- **Cause:** NULLP tracked the integrator through the whole count (125 ns) before each hold, so it followed a quarter of the integrator's triangle, which scales with the nuller's own offset. A window cut from the count's end grows with the clock's period.
+- **Fix:** the driver opens the hold as SAMPLE_IN falls, at the middle of the half, and closes it after an RC of 21 to 30 ns. The hold is a transmission gate, since an nfet alone was 63 kOhm at ff_hot, where the outputs sit at 1.24 V. Benches that hold the chopper in one phase drive the nuller's SAMPLE pins themselves, because the driver has no static state with the hold closed.
+
+### Offset that the chopper cannot remove at ff_hot
+
+- **Seen:** chop bench, ff_hot, schematic, nominal: +7.7 uV in both held phases and +6.6 uV chopped, against 0.08 uV at ss_cold and 0.04 uV at tt.
+- **Cause:** leakage into INN at 125 C drops across the gain-8 tap's 17.5 kOhm outside the nulling loop. The nuller draws 110 pA from INN there (1.9 uV). The rest comes from the feedback network.
+- **Fix:** none. It is well inside the row's limit.
+
+### Transient CPU time of bench chop
+
+- **Seen:** chop bench, tt, schematic: 125 s of ngspice for 30 us at reltol 1e-5, 39,900 time points. With the OTA and ladder extracted a 20 us record took 81 s.
+- **Cause:** the chopper's edges force short steps, about 650 to 1,300 points per microsecond, and the extracted OTA has several hundred devices.
+- **Fix:** KLU, trtol = 40, reltol = 1e-4 and a 16 us record of which the last 8 periods are averaged: 28 s of CPU a run at tt (30 samples in 849 s with signoff's overhead). On three samples at tt, reltol 1e-4 moved the offset by at most 0.9 uV against 1e-5, and a 12 us record moved it by up to 3.7 uV against a 20 us record, from the loop's remaining settling. runs/chop-floor.md records the floor at a tenth of the reltol.
+
+### Auxiliary pair in triode with its gates on ground
+
+- **Seen:** ota_follower bench at ff_hot, row ota_follower_offset: 2.62 mV extracted and 1.56 mV schematic against 1 mV, while NULLP and NULLN were tied to 0 V until the nuller was wired in. The rising slew at ss_hot fell to 8.91 V/us extracted in the same state.
+- **Cause:** with its gates at 0 V the auxiliary pair has almost no drain-source voltage (aux_tail 0.584 V, first 0.553 V at ff_hot), so M1A and M2A are in triode and unequal.
+- **Fix:** NULLP and NULLN sit at the nuller's common-mode level VCM (0.47 V at ss_cold to 1.25 V at ff_hot) in every bench, with the nuller disabled when CHOP = 0. The follower row then reads 0.26 mV at ff_hot (extracted).
+
+### Systematic offset with the auxiliary pair on
+
+- **Seen:** offset bench at tt: -0.18 mV extracted and -0.15 mV schematic, against 0.03 mV before the auxiliary pair was added.
+- **Cause:** the pair's 1.5 uA a side adds to the 15 uA of each side of the mirror, so M3 runs at 5.5 uA a unit while M6 keeps 5 uA, and VGS6 no longer equals VGS3. This is inferred from the sizes and not separated in a run.
+- **Fix:** none. The offset stays far inside offset_sigma and offset_read, and the chopped mode nulls it.
+
+### Latch-up distance in the source row with M5A beside the tail units
+
+- **Seen:** `signoff run signoff/ota.toml`, Magic DRC: 58 markers of LU.3 (p-diffusion more than 15 um from an n-tap) in the 20 um fingers of the current source row, with M5A drawn at the row's right end.
+- **Cause:** M5A's drain needs an aux_tail track, and one more track under the row moves its diffusion 0.8 um further from the tap ring below.
+- **Fix:** M5A (four fingers of 6/1) sits at the right end of the cascode row, whose fingers are 10 um. Both DRC decks report no violation.
+
+### Sequencer miscounts in ngspice with loose step control
+
+- **Seen:** transient of the sequencer as the kit's transistors, CLK 8 MHz through 1 kOhm with 2 ns edges: at tt with the default options count bit 1 never rose. With trtol=1 alone, 88 of 354 sampled outputs were wrong at ff_hot. In the whole circuit (benches/top_chop.spice, tt) trtol = 20 gave 26 and trtol = 40 gave 141 wrong cycles of 189, and a two-inverter clock buffer ahead of the cells did not cure trtol = 40.
+- **Cause:** the standard cells' inner nodes carry about 1 fC, below ngspice's default chgtol, so the step control can step across a flop's latching. OpenSTA gives at least 0.27 ns of hold slack at every Liberty corner with 1.6 ns clock edges, so the circuit itself does not race.
+- **Fix:** the whole-circuit bench runs at reltol 1e-4 with the default trtol, where the sequencer counts right, and its post script checks every cycle of PHI and SAMPLE against the count of CLK edges (figure sequence_errors, row sequencer_transistors). Bench chop, which drives the chopper driver from bench sources, keeps trtol = 40.
+
+### Sequencer flops unknown when the switched supply returns
+
+- **Seen:** scratch deck with the sequencer on a supply that ramps from 0 in 100 ns while CHOP is high and PD already low, transistor netlist: before any CLK edge, PHI and SAMPLE came up high at tt, and PHI, SAMPLE and EN all high at ss_cold.
+- **Cause:** the clear came from CHOP, PD and MON alone. When the header returns the cells' supply after PD falls, nothing clears the flops while they power up.
+- **Fix:** the chopper driver's CLEAR output, PD held on until VDDL is past its detector's threshold, drives the sequencer's PD pin. The same deck with PD held until after the ramp left every flop cleared at tt, ss_cold and ff_hot.
+
+### Nulling loop too slow for the mode changes
+
+- **Seen:** top_chop bench at tt (whole circuit, OTA and ladder extracted) with C_int of 5 pF: each change of gain, input or TM while chopping kicked the input offset by 0.3 mV (INP stepped at gain 1) to 1.2 mV (TM 01), and the kick decayed with a time constant of 7.8 us. Read 10 us after INP stepped to 0.2 and 0.7 V, the offset was -121 and +109 uV, against +/-100 uV, still settling.
+- **Cause:** a nulling loop crossover of 21 kHz at tt (15.5 kHz at ss_hot), inside the plan's 10 to 30 kHz. Every such kick needs about five time constants, 40 to 50 us, before the chopped offset can be read, in the tester's procedure as in the bench.
+- **Fix:** C_int halved to 2.5 pF between the outputs, which with the common-mode capacitors gives 26 to 55 kHz over the corners (35.6 kHz at tt) and a phase margin of 88 degrees. Row null_loop_crossover_high was set to at most a fifth of the lowest chopping frequency (100 kHz) instead of the plan's 30 kHz.
+
+### Gain-4 step with the clock stopped
+
+- **Seen:** model bench at tt (OTA and ladder extracted), the 200 mV step at gain 4 run a second time in the top cell with CHOP high and CLK stopped after two edges, so that the sequencer held EN high with the count at 0. OUT moved by up to 25 mV after EN rose and by 15 mV while the step had settled, and the 1% settling read 590 and 722 ns against 311 and 313 ns with CHOP low.
+- **Cause:** the held state is not one the chopped mode ever sits in. NULLP and NULLN stayed within 0.1 mV, so the aux pair did not move OUT. With the hold forced closed as well, the integrator's common-mode level walked from its reset level of 0.83 V towards 1.2 V in 2 us and OUT moved alike. The integrator was not probed further.
+- **Fix:** the gain-4 step with CHOP = 1 is taken in bench top_chop, with CLK running and the nulling loop settled (stretch row step_settling_chopped), and the model bench stays at CHOP = 0.
+
+### Input noise raised by the auxiliary pair's current
+
+- **Seen:** noise bench with CHOP = 0 (OTA and ladder extracted): 53.3 nV/rtHz at 100 kHz at tt and 53.5 at ss_hot, against 49.9 at ss_hot before the auxiliary pair was added. The stretch row input_noise was already missed.
+- **Cause:** the auxiliary pair's 3 uA tail divides into the first-stage output and the mirror, so M3/M4 carry more current than the main pair gives them, and their flicker noise, which dominates, grows with it. A .noise run at 100 kHz at tt with device contributions put nearly all of the output noise in the twelve fingers of M3 and M4, and the nuller's EN clamps, the only nuller devices that reach the input with CHOP = 0, at 3.4 nV/rtHz together.
+- **Fix:** none yet. The noise row stays pending, and the three attempts on the mirror are the next work.
