@@ -250,3 +250,129 @@ benches and the sign-off rules. Figures of the fixes name their run; "schematic"
      - Cc, Cc2 and the well bypass have their bottom plates on the low-impedance side (the Rz
        and Rz2 side, the tail), and the ladder's MIMs on the REF side of each unit.
      - Extracted rows phase_margin and phase_margin_test_buffer.
+
+Findings of the review of the drawn core and the chopped-mode plan
+------------------------------------------------------------------
+
+A review of the drawn core read its netlists, drawings, configurations and pending list and
+ran CI in a clean clone (findings 25 to 27). A reading of the chopped-mode plan against the
+specification, the locked rows and the built netlists gave findings 28 to 35. Rows named
+below are those of signoff/lepbridgeamp.toml. The chopped rows run with the OTA and the
+ladder extracted and the bias bank, decoder, test multiplexer, nuller and chopper driver on
+their schematics, and the sequencer as the kit's standard-cell transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The stretch row input_noise misses at 49.9 nV/rtHz (ss_hot, extracted) against 30,
+       nearly all from the flicker noise of M3/M4, and no attempt on the mirror is recorded.
+     - minor
+     - Next work. Three attempts on the mirror, each judged with noise, loop at ff_cold and
+       ff_hot, and gain8.
+     - Stretch row input_noise, listed in signoff/pending with its best figure.
+   * - 26
+     - The bias bank, the gain decoder and the test multiplexer are schematic, so the
+       whole-circuit rows run on a mixed netlist and the routes between blocks carry
+       estimated loads.
+     - serious
+     - Next work. Each block drawn with its own configuration of kind analog and its layout
+       key in the models configuration.
+     - Not covered yet. The README and doc/datasheet.md say which blocks are extracted.
+   * - 27
+     - .ci/run installed with pip into whatever python3 came first, which a distribution's
+       Python refuses.
+     - serious
+     - make packages creates a venv under build/ and installs numpy, scipy, pytest, klayout
+       and matplotlib there. The Makefile puts its bin folder first on PATH, and .ci/run
+       installs python3-venv with apt where the venv module is missing.
+     - .ci/run in a clean clone, with only the system paths on PATH and with the usual PATH.
+   * - 28
+     - Errors behind the demodulator were not budgeted. A separate integrator's offset and
+       the stage's distance from its balanced output level reach the input divided only by
+       the stage's gain, about 0.7 mV.
+     - serious
+     - The nuller is fully differential into a differential folded-cascode integrator with its
+       own common-mode loop, so nothing with an offset of its own follows the demodulator.
+       NULLN is the integrator's other sampled output, so it replicates the balanced level.
+     - Row offset_chopped (bench chop, 30 samples at every corner) and rows
+       null_loop_gain and null_loop_phase_margin.
+   * - 29
+     - SAMPLE through counts 2 and 6 held the integrator's triangle a quarter period late,
+       1.25 mV p-p at OUT at gain 8.
+     - serious
+     - SAMPLE is high through counts 1 and 5, so the hold opens at the middle of each half.
+     - Row logic_bench (the self-checking bench checks the sample position), the planted
+       fault sample_counts_two_and_six, and rows chop_ripple and chop_ripple_clock.
+   * - 30
+     - CHOP = 0 needed a running clock, and nothing reset the flops at power-up.
+     - serious
+     - CHOP low or PD high clears every flop and EN at once without a clock. Only the entry
+       is synchronised, by two flops. EN low clamps NULLP to NULLN and resets the integrator.
+       The chopper driver also turns the sequencer's clear into a CLEAR line for the nuller.
+     - Rows logic_reset and logic_bench (CHOP falling with CLK stopped), and rows chop_clear
+       and chop_release of bench top_chop, where CHOP falls with CLK stopped.
+   * - 31
+     - IDDQ with the standard cells and a short-channel driver would exceed 1 uA at ff_hot.
+     - serious
+     - A PD-switched header at L = 0.5 um supplies the sequencer and the chopper driver, the
+       driver's devices are at L = 0.25 um or longer, and clamps hold every chopper switch
+       off and EN low while PD is high.
+     - Row iddq of the top bench at every corner, whose top cell carries the sequencer as
+       transistors, the chopper driver and the nuller.
+   * - 32
+     - The CPU budget of the chopped mismatch runs was off by more than ten.
+     - serious
+     - Bench chop runs the OTA, ladder, nuller and chopper driver with the phases from bench
+       sources through 1 kOhm with 2 ns edges. The integrator starts at the nulled level, one
+       secant step from the two held phases' operating points. The record is 16 us at
+       reltol 1e-4 with KLU, of which the last 8 periods are averaged. The whole circuit
+       runs once a corner in bench top_chop, and make floor runs bench chop at a tenth of
+       its reltol.
+     - Row offset_chopped within CI's time; runs/chop-floor.md.
+   * - 33
+     - The chopped offset read carries the TEST gate's drop into the tester's 1 MOhm.
+     - minor
+     - The tester procedure reads TEST with a high-impedance voltmeter, after the nulling
+       loop has settled in TM 01, as doc/datasheet.md gives.
+     - Stretch row offset_read_chopped of bench top_chop, printed at every corner.
+   * - 34
+     - The chopped rows were planned at one clock and one input level.
+     - minor
+     - Bench top_chop runs CLK at 4 and 10 MHz and INP at 0.2 and 0.7 V with CHOP = 1. The
+       nuller's pair copies the main pair's forward-biased well.
+     - Rows chop_ripple_clock and chop_input_range at every corner.
+   * - 35
+     - The nuller's input would load INN, which already sets the feedback factor at high
+       frequency.
+     - serious
+     - The nuller's pair and switches are small. The loop bench runs a second pass with the
+       nuller enabled and held in one phase, and phase_margin_gains takes the worse pass.
+       Bench top_chop takes the 200 mV gain-4 step with CHOP = 1 and CLK running.
+     - Rows nuller_input_inp and nuller_input_inn (at most 50 fF each),
+       phase_margin_gains with CHOP = 1, and the printed stretch row step_settling_chopped.
+
+The built chopped mode departs from the plan in these points, each for the reason given.
+
+- The nuller has no VCP port. Its folded cascodes take their bias from its own reference
+  units, which stay up with EN low.
+- NULLN is not a separate replica. The integrator is fully differential, so NULLP and NULLN
+  are its two sampled outputs, and their common-mode level is VCM, one aux-pair VSG and 0.19 V
+  below VDD.
+- The chopper driver has no PD_B port and adds CLEAR, which holds the sequencer cleared until
+  the header has brought its cells' supply back after power-down (doc/failures.md, section
+  Chopped mode).
+- The hold switch conducts for 20 to 30 ns from the fall of SAMPLE, at the middle of each
+  half, instead of through counts 1 and 5, so that NULLP does not follow a quarter of the
+  integrator's triangle.
+- The nulling loop crosses over at 26 to 55 kHz instead of 10 to 30 kHz, so that a change of
+  gain, input or TM while chopping settles in tens of microseconds (doc/failures.md). Rows
+  null_loop_crossover_low and null_loop_crossover_high bound it at 10 and 100 kHz.
+- Bench chop runs at reltol 1e-4 instead of 1e-5, to stay within CI's time, and make floor
+  records the change at 1e-5.
