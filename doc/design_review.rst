@@ -317,7 +317,7 @@ their schematics, and the sequencer as the kit's standard-cell transistors.
        is synchronised, by two flops. EN low clamps NULLP to NULLN and resets the integrator.
        The chopper driver also turns the sequencer's clear into a CLEAR line for the nuller.
      - Rows logic_reset and logic_bench (CHOP falling with CLK stopped), and rows chop_clear
-       and chop_release of bench top_chop, where CHOP falls with CLK stopped.
+       and chop_release of the top bench, where CHOP falls with CLK stopped.
    * - 31
      - IDDQ with the standard cells and a short-channel driver would exceed 1 uA at ff_hot.
      - serious
@@ -333,7 +333,7 @@ their schematics, and the sequencer as the kit's standard-cell transistors.
        sources through 1 kOhm with 2 ns edges. The integrator starts at the nulled level, one
        secant step from the two held phases' operating points. The record is 16 us at
        reltol 1e-4 with KLU, of which the last 8 periods are averaged. The whole circuit
-       runs once a corner in bench top_chop, and make floor runs bench chop at a tenth of
+       runs once a corner in the top bench, and make floor runs bench chop at a tenth of
        its reltol.
      - Row offset_chopped within CI's time; runs/chop-floor.md.
    * - 33
@@ -341,11 +341,11 @@ their schematics, and the sequencer as the kit's standard-cell transistors.
      - minor
      - The tester procedure reads TEST with a high-impedance voltmeter, after the nulling
        loop has settled in TM 01, as doc/datasheet.md gives.
-     - Stretch row offset_read_chopped of bench top_chop, printed at every corner.
+     - Stretch row offset_read_chopped of the top bench, printed at every corner.
    * - 34
      - The chopped rows were planned at one clock and one input level.
      - minor
-     - Bench top_chop runs CLK at 4 and 10 MHz and INP at 0.2 and 0.7 V with CHOP = 1. The
+     - The top bench runs CLK at 4 and 10 MHz and INP at 0.2 and 0.7 V with CHOP = 1. The
        nuller's pair copies the main pair's forward-biased well.
      - Rows chop_ripple_clock and chop_input_range at every corner.
    * - 35
@@ -354,7 +354,7 @@ their schematics, and the sequencer as the kit's standard-cell transistors.
      - serious
      - The nuller's pair and switches are small. The loop bench runs a second pass with the
        nuller enabled and held in one phase, and phase_margin_gains takes the worse pass.
-       Bench top_chop takes the 200 mV gain-4 step with CHOP = 1 and CLK running.
+       The top bench takes the 200 mV gain-4 step with CHOP = 1 and CLK running.
      - Rows nuller_input_inp and nuller_input_inn (at most 50 fF each),
        phase_margin_gains with CHOP = 1, and the printed stretch row step_settling_chopped.
 

@@ -166,6 +166,7 @@ MONITOR_READ = (130e-6, 134e-6)
 IDDQ_READ = (150e-6, 155e-6)
 WAKE_START = 155e-6
 WAKE_BAND = 1e-3
+UNCHOPPED_END = 185e-6
 TESTER_LOAD = 1e6
 
 
@@ -197,25 +198,34 @@ def top():
     report("iddq_na", -1e9 * mean("i(vdd)", IDDQ_READ))
 
     out = plot["v(out)"]
-    final = measure.mean_between(time, out, time[-1] - SAMPLE, time[-1])
-    report("wake_us", 1e6 * measure.settling_time(time, out, final, WAKE_BAND, WAKE_START))
+    part = time <= UNCHOPPED_END
+    final = measure.mean_between(time, out, UNCHOPPED_END - SAMPLE, UNCHOPPED_END)
+    report("wake_us", 1e6 * measure.settling_time(time[part], out[part], final, WAKE_BAND, WAKE_START))
     report("bias_pin_max_v", float(np.max(plot["v(ibias)"])))
+    chopped(plot)
 
 
 # WHOLE CIRCUIT, CHOPPED
-# Times of benches/top_chop.spice
-CHOP_RISE = 12.03e-6
-OFF_WINDOW = (10e-6, 12e-6)
-SETTLE_WINDOW = (CHOP_RISE, 37e-6)
-CLOCK_4MHZ_WINDOW = (39e-6, 43e-6)
-CLOCK_10MHZ_WINDOW = (43.3e-6, 47e-6)
-STEP_RISE, STEP_FALL, STEP_END = 47.6e-6, 49e-6, 50.4e-6
+# Times of the chopped part of benches/top.spice, from its start at 177 us
+CHOPPED_START = 177e-6
+
+
+def later(*times):
+    return tuple(CHOPPED_START + at for at in times)
+
+
+CHOP_RISE, = later(12.03e-6)
+OFF_WINDOW = later(10e-6, 12e-6)
+SETTLE_WINDOW = (CHOP_RISE,) + later(37e-6)
+CLOCK_4MHZ_WINDOW = later(39e-6, 43e-6)
+CLOCK_10MHZ_WINDOW = later(43.3e-6, 47e-6)
+STEP_RISE, STEP_FALL, STEP_END = later(47.6e-6, 49e-6, 50.4e-6)
 STEP_BAND = 2e-3                  # 1% of the 200 mV step at OUT
-LOW_INPUT_WINDOW = (50.4e-6, 60.4e-6)
-HIGH_INPUT_WINDOW = (60.4e-6, 70.4e-6)
-READ_WINDOW = (70.4e-6, 84.375e-6)
-CHOP_FALL = 84.436e-6
-RELEASE_WINDOW = (89.4e-6, 92.3e-6)
+LOW_INPUT_WINDOW = later(50.4e-6, 60.4e-6)
+HIGH_INPUT_WINDOW = later(60.4e-6, 70.4e-6)
+READ_WINDOW = later(70.4e-6, 84.375e-6)
+CHOP_FALL, = later(84.436e-6)
+RELEASE_WINDOW = later(89.4e-6, 92.3e-6)
 SETTLE_BAND = 100e-6              # at the input
 FINAL_PERIODS = 8
 
@@ -314,8 +324,7 @@ def sequence_errors(time, clock, phi, sample, enable):
     return errors, cycles
 
 
-def top_chop():
-    plot = rawfile.read_one(run_folder() / "top_chop.raw")
+def chopped(plot):
     time, out, ref, inp = plot["time"], plot["v(out)"], plot["v(ref)"], plot["v(inp)"]
     phi = plot["v(xchip.phi)"]
     offset = (out - ref) / 8
@@ -387,8 +396,7 @@ def top_chop():
     report("release_error_uv", 1e6 * (mean(offset, RELEASE_WINDOW) - off))
 
 
-COMMANDS = {"top": top, "loop": loop, "loop_test": loop_test, "slew": slew, "noise": noise, "icmr": icmr,
-            "top_chop": top_chop}
+COMMANDS = {"top": top, "loop": loop, "loop_test": loop_test, "slew": slew, "noise": noise, "icmr": icmr}
 
 
 def main(argv=None):

@@ -330,12 +330,12 @@ def settling_error(path):
 def plot_chop_settling(run_folder, doc_folder=DOC):
     plt = pyplot()
     run_folder = need_folder(run_folder, "run folder")
-    folders = [need_folder(run_folder / "top_chop" / corner, "top_chop corner folder")
+    folders = [need_folder(run_folder / "top" / corner, "top corner folder")
                for corner in SETTLING_CORNERS]
     kind = run_kind(folders)
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, folder, width in zip(SETTLING_CORNERS, folders, (1.6, 0.9, 0.9)):
-        ends, error = settling_error(folder / "top_chop.raw")
+        ends, error = settling_error(folder / "top.raw")
         axes.semilogy(1e6 * ends, np.maximum(np.abs(error), 0.1), marker=".", linewidth=width, label=corner)
     axes.axhline(1e6 * benchpost.SETTLE_BAND, color="black", linestyle="--", linewidth=1.0)
     axes.text(0.99, 1e6 * benchpost.SETTLE_BAND, "100 uV band ", transform=axes.get_yaxis_transform(),

@@ -129,6 +129,6 @@ def test_noise_plot_without_a_corner_fails(tmp_path):
 
 # CHOPPED SETTLING
 def test_chop_settling_needs_every_corner_folder(tmp_path):
-    (tmp_path / "top_chop" / "tt").mkdir(parents=True)
-    with pytest.raises(PlotError, match="top_chop corner folder"):
+    (tmp_path / "top" / "tt").mkdir(parents=True)
+    with pytest.raises(PlotError, match="top corner folder"):
         plots.plot_chop_settling(tmp_path, tmp_path / "doc")

@@ -194,7 +194,7 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
 ### Sequencer miscounts in ngspice with loose step control
 
-- **Seen:** transient of the sequencer as the kit's transistors, CLK 8 MHz through 1 kOhm with 2 ns edges: at tt with the default options count bit 1 never rose. With trtol=1 alone, 88 of 354 sampled outputs were wrong at ff_hot. In the whole circuit (benches/top_chop.spice, tt) trtol = 20 gave 26 and trtol = 40 gave 141 wrong cycles of 189, and a two-inverter clock buffer ahead of the cells did not cure trtol = 40.
+- **Seen:** transient of the sequencer as the kit's transistors, CLK 8 MHz through 1 kOhm with 2 ns edges: at tt with the default options count bit 1 never rose. With trtol=1 alone, 88 of 354 sampled outputs were wrong at ff_hot. In the whole circuit (bench top_chop, now the chopped part of the top bench, tt) trtol = 20 gave 26 and trtol = 40 gave 141 wrong cycles of 189, and reltol 1e-3 with the default trtol gave 50 of 74, and a two-inverter clock buffer ahead of the cells did not cure trtol = 40.
 - **Cause:** the standard cells' inner nodes carry about 1 fC, below ngspice's default chgtol, so the step control can step across a flop's latching. OpenSTA gives at least 0.27 ns of hold slack at every Liberty corner with 1.6 ns clock edges, so the circuit itself does not race.
 - **Fix:** the whole-circuit bench runs at reltol 1e-4 with the default trtol, where the sequencer counts right, and its post script checks every cycle of PHI and SAMPLE against the count of CLK edges (figure sequence_errors, row sequencer_transistors). Bench chop, which drives the chopper driver from bench sources, keeps trtol = 40.
 
@@ -206,7 +206,7 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
 ### Nulling loop too slow for the mode changes
 
-- **Seen:** top_chop bench at tt (whole circuit, OTA and ladder extracted) with C_int of 5 pF: each change of gain, input or TM while chopping kicked the input offset by 0.3 mV (INP stepped at gain 1) to 1.2 mV (TM 01), and the kick decayed with a time constant of 7.8 us. Read 10 us after INP stepped to 0.2 and 0.7 V, the offset was -121 and +109 uV, against +/-100 uV, still settling.
+- **Seen:** bench top_chop, since merged into the top bench, at tt (whole circuit, OTA and ladder extracted) with C_int of 5 pF: each change of gain, input or TM while chopping kicked the input offset by 0.3 mV (INP stepped at gain 1) to 1.2 mV (TM 01), and the kick decayed with a time constant of 7.8 us. Read 10 us after INP stepped to 0.2 and 0.7 V, the offset was -121 and +109 uV, against +/-100 uV, still settling.
 - **Cause:** a nulling loop crossover of 21 kHz at tt (15.5 kHz at ss_hot), inside the plan's 10 to 30 kHz. Every such kick needs about five time constants, 40 to 50 us, before the chopped offset can be read, in the tester's procedure as in the bench.
 - **Fix:** C_int halved to 2.5 pF between the outputs, which with the common-mode capacitors gives 26 to 55 kHz over the corners (35.6 kHz at tt) and a phase margin of 88 degrees. Row null_loop_crossover_high was set to at most a fifth of the lowest chopping frequency (100 kHz) instead of the plan's 30 kHz.
 
@@ -214,10 +214,16 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
 - **Seen:** model bench at tt (OTA and ladder extracted), the 200 mV step at gain 4 run a second time in the top cell with CHOP high and CLK stopped after two edges, so that the sequencer held EN high with the count at 0. OUT moved by up to 25 mV after EN rose and by 15 mV while the step had settled, and the 1% settling read 590 and 722 ns against 311 and 313 ns with CHOP low.
 - **Cause:** the held state is not one the chopped mode ever sits in. NULLP and NULLN stayed within 0.1 mV, so the aux pair did not move OUT. With the hold forced closed as well, the integrator's common-mode level walked from its reset level of 0.83 V towards 1.2 V in 2 us and OUT moved alike. The integrator was not probed further.
-- **Fix:** the gain-4 step with CHOP = 1 is taken in bench top_chop, with CLK running and the nulling loop settled (stretch row step_settling_chopped), and the model bench stays at CHOP = 0.
+- **Fix:** the gain-4 step with CHOP = 1 is taken in the chopped part of the top bench, with CLK running and the nulling loop settled (stretch row step_settling_chopped), and the model bench stays at CHOP = 0.
 
 ### Input noise raised by the auxiliary pair's current
 
 - **Seen:** noise bench with CHOP = 0 (OTA and ladder extracted): 53.3 nV/rtHz at 100 kHz at tt and 53.5 at ss_hot, against 49.9 at ss_hot before the auxiliary pair was added. The stretch row input_noise was already missed.
 - **Cause:** the auxiliary pair's 3 uA tail divides into the first-stage output and the mirror, so M3/M4 carry more current than the main pair gives them, and their flicker noise, which dominates, grows with it. A .noise run at 100 kHz at tt with device contributions put nearly all of the output noise in the twelve fingers of M3 and M4, and the nuller's EN clamps, the only nuller devices that reach the input with CHOP = 0, at 3.4 nV/rtHz together.
 - **Fix:** none yet. The noise row stays pending, and the three attempts on the mirror are the next work.
+
+### Sign-off run of 31 minutes
+
+- **Seen:** `make signoff` in the working tree took 31 minutes on 8 cores and 170 CPU-minutes, against CI's 25 minutes. Before that, the operating points of the whole circuit took 3 s each: the default sparse solver failed its direct Newton iterations on the top cell with the sequencer's cells and converged only by gmin stepping (2,209 iterations for bench gain8's two operating points at tt).
+- **Cause:** signoff started the benches in the order of the rows that read them, locked rows first, so bench top_chop, read only by rows of our own, started after bench chop's 150 runs, and its slowest corner (ff_cold, about 16 minutes) ran alone at the end.
+- **Fix:** KLU for every run except .noise, which ngspice cannot solve with it (gain8's two operating points in 0.64 s, with the same figure). The chopped sequence became the second part of the top bench, whose row function_typical comes first, and its timeline lost 10 us: CLK starts 1 us before CHOP, the input-range segments last 10 us and the gain-4 step 3.4 us.
