@@ -1,12 +1,9 @@
-import pathlib
-
 import numpy as np
 import pytest
 
 from lepbridgeamp import chop, measure, rawfile
 from lepbridgeamp.measure import MeasureError
 
-CASES = pathlib.Path(__file__).parent / "cases" / "chop"
 PERIOD = 1e-6
 
 
@@ -187,7 +184,11 @@ def test_chop_fails_on_a_short_record(tmp_path, monkeypatch):
 
 
 def test_chop_fails_on_a_garbled_raw_file(tmp_path, monkeypatch):
-    (tmp_path / "chop.raw").write_bytes((CASES / "garbled.raw").read_bytes())
+    # An ASCII raw file whose second time point carries an x in its value
+    (tmp_path / "chop.raw").write_text(
+        "Title: chop\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+        "No. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nValues:\n"
+        "0\t0.0\n\t0.6\n1\t1e-07\n\t6.00000x0e-01\n2\t2e-07\n\t0.6\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(rawfile.RawFileError, match="unreadable value"):
         chop.chop()
