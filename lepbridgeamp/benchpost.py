@@ -396,7 +396,47 @@ def chopped(plot):
     report("release_error_uv", 1e6 * (mean(offset, RELEASE_WINDOW) - off))
 
 
-COMMANDS = {"top": top, "loop": loop, "loop_test": loop_test, "slew": slew, "noise": noise, "icmr": icmr}
+# CHOPPED BENCHES
+def chop_bench():
+    plot = rawfile.read_one(run_folder() / "chop.raw")
+    time = plot["time"]
+    start, stop = chop.last_periods(time, plot["v(phi)"])
+    out, ref = plot["v(out)"], plot["v(ref)"]
+    report("offset_uv", chop.input_offset_uv(time, out, ref, start, stop))
+    report("ripple_mv", 1e3 * chop.peak_to_peak(time, out, start, stop))
+    report("drift_uv", chop.drift_uv(time, out, ref, start, stop))
+
+    nullp, nulln = plot["v(nullp)"], plot["v(nulln)"]
+    swing = chop.exact_mean(time, nullp - nulln, start, stop)
+    report("null_swing_mv", 1e3 * swing)
+    report("null_moved_uv", 1e6 * (swing - (nullp[0] - nulln[0])) / chop.AUX_RATIO)
+    integrator_p, integrator_n = plot["v(xnuller.int_p)"], plot["v(xnuller.int_n)"]
+    report("integrator_level_v", chop.exact_mean(time, (integrator_p + integrator_n) / 2, start, stop))
+    report("integrator_diff_mv", 1e3 * chop.exact_mean(time, integrator_p - integrator_n, start, stop))
+    # The block sources carry the current into their block; the supply's is drawn out of it
+    report("nuller_ua", 1e6 * chop.exact_mean(time, plot["i(vsupply_nuller)"], start, stop))
+    report("chopdrive_ua", 1e6 * chop.exact_mean(time, plot["i(vsupply_chopdrive)"], start, stop))
+    report("supply_ua", -1e6 * chop.exact_mean(time, plot["i(vdd)"], start, stop))
+
+
+def null_loop():
+    plots = rawfile.read(run_folder() / "null_loop.raw")
+    if len(plots) != 4:
+        raise SystemExit(f"benchpost null_loop: expected two probe pairs, one a phase, found {len(plots)} plots")
+    figures = [chop.null_loop_figures(plots[0], plots[1]), chop.null_loop_figures(plots[2], plots[3])]
+    for phase, (margin, unity, gain_db) in zip((1, 2), figures):
+        report(f"null_pm_phase{phase}_deg", margin)
+        report(f"null_ugf_phase{phase}_khz", unity / 1e3)
+        report(f"null_dc_phase{phase}_db", gain_db)
+    report("null_pm_deg", min(margin for margin, _, _ in figures))
+    unities = [unity / 1e3 for _, unity, _ in figures]
+    report("null_ugf_khz", min(unities))
+    report("null_ugf_max_khz", max(unities))
+    report("null_dc_db", min(gain_db for _, _, gain_db in figures))
+
+
+COMMANDS = {"top": top, "loop": loop, "loop_test": loop_test, "slew": slew, "noise": noise, "icmr": icmr,
+            "chop": chop_bench, "null_loop": null_loop}
 
 
 def main(argv=None):

@@ -1,25 +1,10 @@
-import os
-import pathlib
-import sys
-
 import numpy as np
 
-from lepbridgeamp import measure, rawfile
+from lepbridgeamp import measure
 
 GAIN = 8
 PERIODS = 8
 AUX_RATIO = 10               # NULLP moves the OTA like a tenth of its step at INP
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("chop: SIGNOFF_DIR is not set")
-    return pathlib.Path(folder)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 # WINDOW
@@ -100,56 +85,3 @@ def null_loop_figures(voltage_run, current_run):
     loop_gain = measure.tian_loop_gain(differential_probe(voltage_run), differential_probe(current_run))
     margin, unity = measure.phase_margin(frequency, loop_gain)
     return margin, unity, float(20 * np.log10(np.abs(loop_gain[0])))
-
-
-# BENCHES
-def chop():
-    plot = rawfile.read_one(run_folder() / "chop.raw")
-    time = plot["time"]
-    start, stop = last_periods(time, plot["v(phi)"])
-    out, ref = plot["v(out)"], plot["v(ref)"]
-    report("offset_uv", input_offset_uv(time, out, ref, start, stop))
-    report("ripple_mv", 1e3 * peak_to_peak(time, out, start, stop))
-    report("drift_uv", drift_uv(time, out, ref, start, stop))
-
-    nullp, nulln = plot["v(nullp)"], plot["v(nulln)"]
-    swing = exact_mean(time, nullp - nulln, start, stop)
-    report("null_swing_mv", 1e3 * swing)
-    report("null_moved_uv", 1e6 * (swing - (nullp[0] - nulln[0])) / AUX_RATIO)
-    integrator_p, integrator_n = plot["v(xnuller.int_p)"], plot["v(xnuller.int_n)"]
-    report("integrator_level_v", exact_mean(time, (integrator_p + integrator_n) / 2, start, stop))
-    report("integrator_diff_mv", 1e3 * exact_mean(time, integrator_p - integrator_n, start, stop))
-    # The block sources carry the current into their block; the supply's is drawn out of it
-    report("nuller_ua", 1e6 * exact_mean(time, plot["i(vsupply_nuller)"], start, stop))
-    report("chopdrive_ua", 1e6 * exact_mean(time, plot["i(vsupply_chopdrive)"], start, stop))
-    report("supply_ua", -1e6 * exact_mean(time, plot["i(vdd)"], start, stop))
-
-
-def null_loop():
-    plots = rawfile.read(run_folder() / "null_loop.raw")
-    if len(plots) != 4:
-        raise SystemExit(f"chop null_loop: expected two probe pairs, one a phase, found {len(plots)} plots")
-    figures = [null_loop_figures(plots[0], plots[1]), null_loop_figures(plots[2], plots[3])]
-    for phase, (margin, unity, gain_db) in zip((1, 2), figures):
-        report(f"null_pm_phase{phase}_deg", margin)
-        report(f"null_ugf_phase{phase}_khz", unity / 1e3)
-        report(f"null_dc_phase{phase}_db", gain_db)
-    report("null_pm_deg", min(margin for margin, _, _ in figures))
-    unities = [unity / 1e3 for _, unity, _ in figures]
-    report("null_ugf_khz", min(unities))
-    report("null_ugf_max_khz", max(unities))
-    report("null_dc_db", min(gain_db for _, _, gain_db in figures))
-
-
-COMMANDS = {"chop": chop, "null_loop": null_loop}
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in COMMANDS:
-        raise SystemExit(f"usage: chop {{{'|'.join(COMMANDS)}}}")
-    COMMANDS[argv[0]]()
-
-
-if __name__ == "__main__":
-    main()

@@ -18,7 +18,7 @@ CONFIGURATION = """include = "signoff/lepbridgeamp.toml"
 [[bench]]
 name = "chop_floor"
 deck = "build/floor/chop_floor.spice"
-post = "python3 -m lepbridgeamp.chop chop"
+post = "python3 -m lepbridgeamp.benchpost chop"
 
 [[spec]]
 name = "offset_chopped_floor"

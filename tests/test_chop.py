@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lepbridgeamp import chop, measure, rawfile
+from lepbridgeamp import benchpost, chop, measure, rawfile
 from lepbridgeamp.measure import MeasureError
 
 PERIOD = 1e-6
@@ -151,7 +151,7 @@ def test_chop_reads_offset_ripple_and_the_nuller(tmp_path, monkeypatch, capsys):
     time, phi, out, ref = chopped_record(-12.0, 0.8)
     write_raw(tmp_path / "chop.raw", "Transient Analysis", chop_columns(time, phi, out, ref))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    chop.chop()
+    benchpost.chop_bench()
     values = figures(capsys.readouterr().out)
     assert values["offset_uv"] == pytest.approx(-12.0, abs=1e-4)
     assert values["ripple_mv"] == pytest.approx(0.8, rel=1e-6)
@@ -172,7 +172,7 @@ def test_chop_fails_without_the_phase_clock(tmp_path, monkeypatch):
     write_raw(tmp_path / "chop.raw", "Transient Analysis", columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(KeyError, match="v\\(phi\\)"):
-        chop.chop()
+        benchpost.chop_bench()
 
 
 def test_chop_fails_on_a_short_record(tmp_path, monkeypatch):
@@ -180,7 +180,7 @@ def test_chop_fails_on_a_short_record(tmp_path, monkeypatch):
     write_raw(tmp_path / "chop.raw", "Transient Analysis", chop_columns(time, phi, out, ref))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="8 are needed"):
-        chop.chop()
+        benchpost.chop_bench()
 
 
 def test_chop_fails_on_a_garbled_raw_file(tmp_path, monkeypatch):
@@ -191,19 +191,19 @@ def test_chop_fails_on_a_garbled_raw_file(tmp_path, monkeypatch):
         "0\t0.0\n\t0.6\n1\t1e-07\n\t6.00000x0e-01\n2\t2e-07\n\t0.6\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(rawfile.RawFileError, match="unreadable value"):
-        chop.chop()
+        benchpost.chop_bench()
 
 
 def test_chop_fails_without_a_raw_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(rawfile.RawFileError, match="cannot read"):
-        chop.chop()
+        benchpost.chop_bench()
 
 
 def test_chop_needs_its_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
-        chop.chop()
+        benchpost.chop_bench()
 
 
 # NULLING LOOP
@@ -265,4 +265,4 @@ def test_null_loop_needs_two_probe_pairs(tmp_path, monkeypatch):
     write_raw(tmp_path / "null_loop.raw", "AC Analysis", voltage_run, is_complex=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="two probe pairs"):
-        chop.null_loop()
+        benchpost.null_loop()

@@ -200,7 +200,7 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
 | layout/ | one klayout.db script a drawn block, and the picture script |
 | benches/ | plain ngspice decks, one a bench, and the fixtures they share (benches/include); the sequencer's Icarus benches in benches/logic |
-| lepbridgeamp/ | gm/ID sweep (gmid.py), sizing (sizing.py), raw-file reader (rawfile.py), measurements (measure.py), the post scripts of the benches (benchpost.py, and chop.py for the chopped benches), the settling and noise model with its command bench (model.py), the logic bench (logic.py), the cell mapping of the sequencer (cellmap.py), the recorded sweeps (crossings.py, ladder_choice.py, floor.py), the operating-point table (operating_point.py), the datasheet and README results table (datasheet.py with its template datasheet.md.in) and their curves (plots.py) |
+| lepbridgeamp/ | gm/ID sweep (gmid.py), sizing (sizing.py), raw-file reader (rawfile.py), measurements (measure.py), the post scripts of the benches (benchpost.py) with the chopped-mode measurements they share (chop.py), the settling and noise model with its command bench (model.py), the logic bench (logic.py), the cell mapping of the sequencer (cellmap.py), the recorded sweeps (crossings.py, ladder_choice.py, floor.py), the operating-point table (operating_point.py), the datasheet and README results table (datasheet.py with its template datasheet.md.in) and their curves (plots.py) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet and sizing report (both generated), design review, design failures, curves and layout pictures |
