@@ -128,13 +128,13 @@ We sign off with `signoff run signoff/lepbridgeamp.toml`, which runs every row a
 
 Every binding row is met in the extracted run, which ends in SIGNOFF OPEN only for the three flow rows, with the three planted faults of signoff/lepbridgeamp.toml caught.
 
-With CHOP = 0 the amplifier is today's, with the auxiliary pair and the nuller's input added. The loop bench runs a second pass with the nuller enabled and held in phase 1, and its rows take the worse pass. The nuller's load costs 0.6 deg at gains 2, 4 and 8 (53.8 deg at ff_hot against 54.4 with it off). The gain-8 error, mean and 3 sigma, stays within the review's 0.80% at every corner (-0.596% at ff_hot). The offset sigma reads 1.66 mV at tt against 1.32 mV before the auxiliary pair was added. The added devices take their own mismatch draws, so the 30 samples are not those of the earlier run, and a sigma from 30 samples carries a standard error of about 13%. We have not separated that from a real increase.
+With CHOP = 0 the amplifier is today's, with the auxiliary pair and the nuller's input added. The loop bench runs a second pass with the nuller enabled and held in phase 1, and its rows take the worse pass. In the extracted run the nuller's load costs 0.6 deg at gains 2, 4 and 8 (53.8 deg at ff_hot against 54.4 with it off). The gain-8 error, mean and 3 sigma, stays within the review's 0.80% at every corner (-0.596% at ff_hot). The offset sigma reads 1.66 mV at tt, against 1.32 mV in the extracted sign-off run before the auxiliary pair was added. The added devices take their own mismatch draws, so the 30 samples are not those of the earlier run, and a sigma from 30 samples carries a standard error of about 13%. We have not separated that from a real increase.
 
-In the chopped mode the worst offset, mean and 3 sigma of 30 samples, is +38.4 uV at ss_hot and -32.3 uV at ff_cold, against plus or minus 100 uV. The ripple at OUT is at most 0.742 mV peak to peak at gain 8 (ff_hot, one sample of 30), the gain-8 error with the nulling loop closed is at most -0.277% (ss_cold), and the nulling loop keeps at least 88.2 deg of phase margin with a crossover of 26.4 to 55.3 kHz. runs/chop-floor.md gives the numerical floor of bench chop and the settling left in its 16 us record. The top bench runs the whole circuit with the sequencer as transistors at every corner, first through every GAIN and TM code with CHOP = 0 and then through a chopped sequence. In it the sequencer's PHI and SAMPLE followed the count of CLK edges in every one of the 560 cycles after EN rose, at every corner, the offset settled to within 100 uV of its final value 14.7 to 21.7 us after CHOP rose with the integrator preset 4 mV away, and the offset at gain 1 with INP at 0.2 and 0.7 V stayed within 10.5 uV. CHOP falling with CLK stopped dropped EN within 1.19 ns, and the offset with CHOP = 0 afterwards came back within 1.9 uV of its value before. The supply current with CHOP = 1 is 147.7 uA at tt, 6.5 uA above CHOP = 0, and IDDQ in TM 11 with the sequencer's cells is at most 145 nA (ff_hot). These figures are from the same netlists as the rest of the run.
+In the chopped mode the extracted run gives a worst offset, mean and 3 sigma of 30 samples, of +38.4 uV at ss_hot and -32.3 uV at ff_cold, against plus or minus 100 uV. The ripple at OUT is at most 0.742 mV peak to peak at gain 8 (ff_hot, one sample of 30), the gain-8 error with the nulling loop closed is at most -0.277% (ss_cold), and the nulling loop keeps at least 88.2 deg of phase margin with a crossover of 26.4 to 55.3 kHz. runs/chop-floor.md gives the numerical floor of bench chop and the settling left in its 16 us record. The top bench runs the whole circuit with the sequencer as transistors at every corner, first through every GAIN and TM code with CHOP = 0 and then through a chopped sequence. In it the sequencer's PHI and SAMPLE followed the count of CLK edges in every one of the 560 cycles after EN rose, at every corner, the offset settled to within 100 uV of its final value 14.7 to 21.7 us after CHOP rose with the integrator preset 4 mV away, and the offset at gain 1 with INP at 0.2 and 0.7 V stayed within 10.5 uV. CHOP falling with CLK stopped dropped EN within 1.19 ns, and the offset with CHOP = 0 afterwards came back within 1.9 uV of its value before. The supply current with CHOP = 1 is 147.7 uA at tt, 6.5 uA above CHOP = 0, and IDDQ in TM 11 with the sequencer's cells is at most 145 nA (ff_hot). These figures are from the same extracted run. The top bench has no run at a tenth of its reltol, so its microvolt figures have no recorded numerical floor. Between a largest step of 10 and of 20 ns at every corner, chop_input_range and chop_release moved by at most 0.2 uV and the fitted offset_read_chopped by up to 1.6 uV (ss_hot). That bounds the step setting only, not reltol.
 
 The model (lepbridgeamp/model.py, bench model) fits a two-pole OTA and the ladder tap's pole and zero to the gain-4 loop-gain run at each corner, takes the slew rates from its own gain-1 step, and predicts the 1% settling time of a 200 mV step at gain 4 within 3.17% of the extracted transistors at worst (tt, 320 against 311 ns). Without the tap's pole and zero it was 30% short, as doc/failures.md records. The model is of the amplifier with CHOP = 0. Its fit to the gain-8 .noise spectrum gives 23.3 to 25.2 uV rms from 10 Hz to 10 kHz, referred to the input. These model figures are from the sign-off run of `make check`, with the model's parameters taken from the extracted netlist. doc/datasheet.md gives every row's spread over the corners, the curves and the tester procedure for each TM code and for the chopped offset read, from the same run.
 
-The stretch row input_noise is missed at 53.5 nV/rtHz (ss_hot) against 30, up from 49.9 before the auxiliary pair, whose current now flows in the mirror M3/M4 (doc/failures.md). A .noise run with device contributions (100 kHz, tt) puts nearly all of it in the flicker noise of the twelve fingers of M3 and M4. In the sign-off run signoff notes that the noise bench's operating point converged only through ngspice's transient fallback.
+The stretch row input_noise is missed at 53.5 nV/rtHz (ss_hot) against 30, up from 49.9 in the extracted sign-off run before the auxiliary pair, whose current now flows in the mirror M3/M4 (doc/failures.md). A .noise run with device contributions (100 kHz, tt, OTA and ladder extracted) puts nearly all of it in the flicker noise of the twelve fingers of M3 and M4. In the sign-off run signoff notes that the noise bench's operating point converged only through ngspice's transient fallback.
 
 ## Planted faults
 
