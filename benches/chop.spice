@@ -46,8 +46,10 @@ spreset_int_n preset_n xnuller.int_n preset_on 0 preset_switch
 * ACCURACY
 * reltol 1e-4 moves the offset by about 1 uV against 1e-5 (make floor records it), and a
 * trtol well above the default lets the step grow between the switch edges. vntol 1e-5 saves
-* a tenth of the time and moved the offset by 0.002 uV on one sample at tt.
-.options reltol=1e-4 vntol=1e-5 abstol=1e-12 trtol=40 klu
+* a tenth of the time and moved the offset by 0.002 uV on one sample at tt. Each operating point
+* fails its direct Newton iterations and converges by gmin stepping, so noopiter starts there
+* and saves a second a run.
+.options reltol=1e-4 vntol=1e-5 abstol=1e-12 trtol=40 noopiter klu
 
 .control
 save v(vdd) v(inp) v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)

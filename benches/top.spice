@@ -11,10 +11,10 @@ lepbridgeamp whole circuit through every GAIN and TM code, then the chopped mode
 * CHOPPED SEQUENCE
 * From 185 us, gain 8 with the bridge at REF. CLK starts at 188 us with CHOP low. CHOP rises at
 * 189 us and the nulling loop settles from a preset 4 mV away from its null. CLK runs at 4 MHz
-* from 214 us and at 10 MHz from 220 us, then at 8 MHz again from 224 us, when gain 4 takes a
-* 50 mV input step from 224.6 to 226 us. From 227.4 us gain 1 takes INP to 0.2 V and, from
-* 237.4 us, to 0.7 V. TM 01 reads the chopped offset on TEST from 247.4 us. CLK stops at
-* 261.375 us and CHOP falls within one cycle, then TM 00 and gain 8 return with the bridge at REF.
+* from 214 us and at 10 MHz from 220 us, then at 8 MHz again from 222.4 us, when gain 4 takes a
+* 50 mV input step from 223 to 224.4 us. From 225.8 us gain 1 takes INP to 0.2 V and, from
+* 235.8 us, to 0.7 V. TM 01 reads the chopped offset on TEST from 245.8 us. CLK stops at
+* 259.775 us and CHOP falls within one cycle, then TM 00 and gain 8 return with the bridge at REF.
 * This part runs in the same bench so that signoff starts it with the first rows.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vbridge bridge 0 pwl(0 0.55
@@ -23,15 +23,15 @@ vbridge bridge 0 pwl(0 0.55
 + 70u 0.55 70.01u 0.65 80u 0.65 80.01u 0.55
 + 90u 0.55 90.01u 0.65
 + 185u 0.65 185.01u 0.6
-+ 224.6u 0.6 224.61u 0.65 226u 0.65 226.01u 0.6 227.4u 0.6 227.41u 0.2
-+ 237.4u 0.2 237.41u 0.7 262.4u 0.7 262.41u 0.6)
++ 223u 0.6 223.01u 0.65 224.4u 0.65 224.41u 0.6 225.8u 0.6 225.81u 0.2
++ 235.8u 0.2 235.81u 0.7 260.8u 0.7 260.81u 0.6)
 vgain0 gain0_drive 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0 80u 0 80.01u {vdd}
-+ 224u {vdd} 224.01u 0 262.4u 0 262.41u {vdd})
-vgain1 gain1_drive 0 pwl(0 0 60u 0 60.01u {vdd} 227.4u {vdd} 227.41u 0 262.4u 0 262.41u {vdd})
++ 222.4u {vdd} 222.41u 0 260.8u 0 260.81u {vdd})
+vgain1 gain1_drive 0 pwl(0 0 60u 0 60.01u {vdd} 225.8u {vdd} 225.81u 0 260.8u 0 260.81u {vdd})
 vtm0 tm0_drive 0 pwl(0 0 100u 0 100.01u {vdd} 125u {vdd} 125.01u 0 135u 0 135.01u {vdd} 155u {vdd} 155.01u 0
-+ 247.4u 0 247.41u {vdd} 262.4u {vdd} 262.41u 0)
++ 245.8u 0 245.81u {vdd} 260.8u {vdd} 260.81u 0)
 vtm1 tm1_drive 0 pwl(0 0 125u 0 125.01u {vdd} 155u {vdd} 155.01u 0)
-vchop chop_drive 0 pwl(0 0 189.03u 0 189.032u {vdd} 261.435u {vdd} 261.437u 0)
+vchop chop_drive 0 pwl(0 0 189.03u 0 189.032u {vdd} 259.835u {vdd} 259.837u 0)
 
 * TESTER FORCE
 * The tester holds TEST at 0.6 V while it reads the monitor current
@@ -45,8 +45,8 @@ sforce force test force_on 0 tester_relay
 * Edges are 2 ns, and each train's rising edges fall on whole periods from its start.
 vclk8a clk_drive clk_a pulse(0 {vdd} 188u 2n 2n 60.5n 125n 208)
 vclk4 clk_a clk_b pulse(0 {vdd} 214u 2n 2n 123n 250n 24)
-vclk10 clk_b clk_c pulse(0 {vdd} 220u 2n 2n 48n 100n 40)
-vclk8b clk_c 0 pulse(0 {vdd} 224u 2n 2n 60.5n 125n 299)
+vclk10 clk_b clk_c pulse(0 {vdd} 220u 2n 2n 48n 100n 24)
+vclk8b clk_c 0 pulse(0 {vdd} 222.4u 2n 2n 60.5n 125n 299)
 
 * INTEGRATOR PRESET
 * From just before CHOP rises until EN has risen, bench switches hold the integrator's outputs
@@ -61,12 +61,13 @@ spreset_n xchip.xnuller.int_n preset_n preset_on 0 preset_switch
 
 * ACCURACY
 * reltol keeps OUT within about 60 uV, 8 uV at the input at gain 8. The post script checks
-* every PHI and SAMPLE edge against CLK, so a miscount of the cells fails the run.
-.options reltol=1e-4 vntol=1e-6 klu
+* every PHI and SAMPLE edge against CLK, so a miscount of the cells fails the run. vntol 1e-5
+* saved 3% of the time at ff_cold and moved each microvolt figure by at most 0.06 uV.
+.options reltol=1e-4 vntol=1e-5 klu
 
 .control
 save v(out) v(inp) v(ref) v(test) v(ibias) i(vdd) i(vforce) v(clk) v(xchip.phi) v(xchip.sample_seq) v(xchip.en_seq)
-tran 2n 269.4u 0 20n
+tran 2n 267.8u 0 20n
 write top.raw v(out) v(inp) v(ref) v(test) v(ibias) i(vdd) i(vforce) v(clk) v(xchip.phi) v(xchip.sample_seq) v(xchip.en_seq)
 .endc
 .end

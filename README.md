@@ -102,10 +102,10 @@ We sign off with `signoff run signoff/lepbridgeamp.toml`, which runs every row a
 | offset_read | -0.5 to 0.5 mV | -0.0492 (ss_hot) | -0.0513 (ss_hot) | met |
 | offset_read_value | printed | -0.0625 (ff_hot) to 0.0393 (ss_cold) | -0.303 (ff_hot) to -0.115 (ss_cold) | printed (stretch) |
 | monitor_current | 9 to 11 uA | 9.8 (ss_cold) | 10.4 (ff_cold) | met |
-| iddq | -10 to 1000 nA | -2.15 (ss_cold) | 22.9 (ff_cold) | met |
+| iddq | -10 to 1000 nA | -2.15 (ss_cold) | 22.8 (ff_cold) | met |
 | wake | at most 10 us | 2.49 (ss_cold) | 1.94 (ss_cold) | met |
 | chop_ripple | at most 1 mV | not measured | 0.742 (ff_hot sample 29) | met |
-| chop_ripple_clock | at most 1 mV | not measured | 0.238 (ss_cold) | met |
+| chop_ripple_clock | at most 1 mV | not measured | 0.239 (ss_cold) | met |
 | gain_error_chopped | -0.5 to 0.5% | not measured | -0.277 (ss_cold) | met |
 | null_loop_phase_margin | at least 60 deg | not measured | 88.2 (ff_cold) | met |
 | null_loop_gain | at least 46 dB | not measured | 78.9 (ff_hot) | met |
@@ -114,12 +114,12 @@ We sign off with `signoff run signoff/lepbridgeamp.toml`, which runs every row a
 | nuller_input_inp | at most 50 fF | not measured | 31.1 (ss_cold) | met |
 | nuller_input_inn | at most 50 fF | not measured | 31.2 (ss_cold) | met |
 | chop_settling | at most 200 us | not measured | 21.7 (ss_hot) | met |
-| chop_input_range | -100 to 100 uV | not measured | -10.5 (ss_hot) | met |
+| chop_input_range | -100 to 100 uV | not measured | -10.9 (ss_hot) | met |
 | sequencer_transistors | at most 0 cycles | not measured | 0 (tt) | met |
 | chop_clear | at most 125 ns | not measured | 1.18 (ss_cold) | met |
 | chop_release | -50 to 50 uV | not measured | 1.86 (ff_cold) | met |
 | supply_current_chopped | at most 160 uA | not measured | 148 (tt) | met |
-| offset_read_chopped | printed | not measured | -30.8 (ss_cold) to 29.7 (ss_hot) | printed (stretch) |
+| offset_read_chopped | printed | not measured | -30.8 (ss_cold) to 27.9 (ss_hot) | printed (stretch) |
 | step_settling_chopped | printed | not measured | 348 (ff_hot) to 509 (ff_cold) | printed (stretch) |
 
 - schematic: runs/signoff-schematic.md, every block from its schematic.
@@ -130,7 +130,7 @@ Every binding row is met in the extracted run, which ends in SIGNOFF OPEN only f
 
 With CHOP = 0 the amplifier is today's, with the auxiliary pair and the nuller's input added. The loop bench runs a second pass with the nuller enabled and held in phase 1, and its rows take the worse pass. In the extracted run the nuller's load costs 0.6 deg at gains 2, 4 and 8 (53.8 deg at ff_hot against 54.4 with it off). The gain-8 error, mean and 3 sigma, stays within the review's 0.80% at every corner (-0.596% at ff_hot). The offset sigma reads 1.66 mV at tt, against 1.32 mV in the extracted sign-off run before the auxiliary pair was added. The added devices take their own mismatch draws, so the 30 samples are not those of the earlier run, and a sigma from 30 samples carries a standard error of about 13%. We have not separated that from a real increase.
 
-In the chopped mode the extracted run gives a worst offset, mean and 3 sigma of 30 samples, of +38.4 uV at ss_hot and -32.3 uV at ff_cold, against plus or minus 100 uV. The ripple at OUT is at most 0.742 mV peak to peak at gain 8 (ff_hot, one sample of 30), the gain-8 error with the nulling loop closed is at most -0.277% (ss_cold), and the nulling loop keeps at least 88.2 deg of phase margin with a crossover of 26.4 to 55.3 kHz. runs/chop-floor.md gives the numerical floor of bench chop and the settling left in its 16 us record. The top bench runs the whole circuit with the sequencer as transistors at every corner, first through every GAIN and TM code with CHOP = 0 and then through a chopped sequence. In it the sequencer's PHI and SAMPLE followed the count of CLK edges in every one of the 560 cycles after EN rose, at every corner, the offset settled to within 100 uV of its final value 14.7 to 21.7 us after CHOP rose with the integrator preset 4 mV away, and the offset at gain 1 with INP at 0.2 and 0.7 V stayed within 10.5 uV. CHOP falling with CLK stopped dropped EN within 1.19 ns, and the offset with CHOP = 0 afterwards came back within 1.9 uV of its value before. The supply current with CHOP = 1 is 147.7 uA at tt, 6.5 uA above CHOP = 0, and IDDQ in TM 11 with the sequencer's cells is at most 145 nA (ff_hot). These figures are from the same extracted run. The top bench has no run at a tenth of its reltol, so its microvolt figures have no recorded numerical floor. Between a largest step of 10 and of 20 ns at every corner, chop_input_range and chop_release moved by at most 0.2 uV and the fitted offset_read_chopped by up to 1.6 uV (ss_hot). That bounds the step setting only, not reltol.
+In the chopped mode the extracted run gives a worst offset, mean and 3 sigma of 30 samples, of +38.4 uV at ss_hot and -32.3 uV at ff_cold, against plus or minus 100 uV. The ripple at OUT is at most 0.742 mV peak to peak at gain 8 (ff_hot, one sample of 30), the gain-8 error with the nulling loop closed is at most -0.277% (ss_cold), and the nulling loop keeps at least 88.2 deg of phase margin with a crossover of 26.4 to 55.3 kHz. runs/chop-floor.md gives the numerical floor of bench chop and the settling left in its 16 us record. The top bench runs the whole circuit with the sequencer as transistors at every corner, first through every GAIN and TM code with CHOP = 0 and then through a chopped sequence. In it the sequencer's PHI and SAMPLE followed the count of CLK edges in every one of the 544 cycles after EN rose, at every corner, the offset settled to within 100 uV of its final value 14.7 to 21.7 us after CHOP rose with the integrator preset 4 mV away, and the offset at gain 1 with INP at 0.2 and 0.7 V stayed within 10.9 uV. CHOP falling with CLK stopped dropped EN within 1.19 ns, and the offset with CHOP = 0 afterwards came back within 1.9 uV of its value before. The supply current with CHOP = 1 is 147.7 uA at tt, 6.5 uA above CHOP = 0, and IDDQ in TM 11 with the sequencer's cells is at most 145 nA (ff_hot). These figures are from the same extracted run. The top bench has no run at a tenth of its reltol, so its microvolt figures have no recorded numerical floor. In runs of an earlier timeline, 1.6 us longer, between a largest step of 10 and of 20 ns at every corner, chop_input_range and chop_release moved by at most 0.2 uV and the fitted offset_read_chopped by up to 1.6 uV (ss_hot). That bounds the step setting only, not reltol.
 
 The model (lepbridgeamp/model.py, bench model) fits a two-pole OTA and the ladder tap's pole and zero to the gain-4 loop-gain run at each corner, takes the slew rates from its own gain-1 step, and predicts the 1% settling time of a 200 mV step at gain 4 within 3.17% of the extracted transistors at worst (tt, 320 against 311 ns). Without the tap's pole and zero it was 30% short, as doc/failures.md records. The model is of the amplifier with CHOP = 0. Its fit to the gain-8 .noise spectrum gives 23.3 to 25.2 uV rms from 10 Hz to 10 kHz, referred to the input. These model figures are from the sign-off run of `make check`, with the model's parameters taken from the extracted netlist. doc/datasheet.md gives every row's spread over the corners, the curves and the tester procedure for each TM code and for the chopped offset read, from the same run.
 
@@ -190,7 +190,7 @@ The project needs these tools on the machine:
 | `signoff sim signoff/lepbridgeamp.toml BENCH --corner CORNER` | one bench at one corner, while designing (`--schematic` for the schematics of the drawn blocks) |
 | `signoff extract signoff/ota.toml ota` | LVS of one drawn block in seconds, while drawing |
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores. The chopped mode's runs now take most of the time: bench chop's 150 mismatch runs take about half a CPU-minute each, and the top bench 11 to 19 CPU-minutes a corner. `make signoff` in the working tree, with the chopped sequence in a bench of its own (top_chop) and a longer timeline, took 170 CPU-minutes (user plus sys) and 31 minutes on 8 cores, because signoff started that bench only after bench chop. The chopped sequence is now the second part of the top bench, which signoff starts first.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores. The chopped mode's runs now take most of the time: bench chop's 150 mismatch runs take about half a CPU-minute each, and the top bench 10 to 18 CPU-minutes a corner (614 s at ss_hot to 1,066 s at ff_cold, each corner run alone by `signoff sim`). `make signoff` in the working tree, with the chopped sequence in a bench of its own (top_chop) and a longer timeline, took 170 CPU-minutes (user plus sys) and 31 minutes on 8 cores, because signoff started that bench only after bench chop. The chopped sequence is now the second part of the top bench, which signoff starts first.
 
 ## Repository
 

@@ -227,3 +227,9 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Seen:** `make signoff` in the working tree took 31 minutes on 8 cores and 170 CPU-minutes, against CI's 25 minutes. Before that, the operating points of the whole circuit took 3 s each: the default sparse solver failed its direct Newton iterations on the top cell with the sequencer's cells and converged only by gmin stepping (2,209 iterations for bench gain8's two operating points at tt).
 - **Cause:** signoff started the benches in the order of the rows that read them, locked rows first, so bench top_chop, read only by rows of our own, started after bench chop's 150 runs, and its slowest corner (ff_cold, about 16 minutes) ran alone at the end.
 - **Fix:** KLU for every run except .noise, which ngspice cannot solve with it (gain8's two operating points in 0.64 s, with the same figure). The chopped sequence became the second part of the top bench, whose row function_typical comes first, and its timeline lost 10 us: CLK starts 1 us before CHOP, the input-range segments last 10 us and the gain-4 step 3.4 us.
+
+### CI at its CPU limit
+
+- **Seen:** a clean-clone CI run with the chopped mode used 180.0 CPU-minutes (user plus sys) in 24 min 36 s, and the run before it 177.2, against CI's 180. Bench chop's 150 runs took about 80 of them and the top bench about 72. Cut at 185 us, the top bench's part with CHOP = 0 took 30 s at tt and at ff_cold. The rest went to the chopped part, at about 110 time points a CLK cycle, since the sequencer's cells switch at every edge.
+- **Cause:** in bench chop each of the seven operating points spent 100 direct Newton iterations before it converged by gmin stepping. The top bench clocked the sequencer at 10 MHz for 4 us, where two chopping periods give the ripple.
+- **Fix:** bench chop starts its operating points with gmin stepping (noopiter). Its figures came out the same to the last printed digit at all five corners, and each run is about a second shorter. The top bench's 10 MHz segment lasts 2.4 us, and the bench runs at vntol 1e-5 like bench chop. At ff_cold vntol alone moved each microvolt figure by at most 0.06 uV. With both changes the bench took 1,066 s at ff_cold against 1,146 s, and 64 CPU-minutes over the five corners against 68. Against the CI run of 180.0 CPU-minutes the input-range offsets moved by at most 0.55 uV and the fitted offset_read_chopped by 1.8 uV, both at ss_hot. Looser numerics were tried and left. Device bypass broke bench chop's operating points, and gear integration took 8% longer on the top bench at ff_cold. trtol 80, chgtol 1e-13 and abstol 1e-10 each moved bench chop's offset on one sample at tt by 3.3 to 6.2 uV, and a trtol above the default makes the cells miscount (above).
