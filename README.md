@@ -190,7 +190,7 @@ The project needs these tools on the machine:
 | `signoff sim signoff/lepbridgeamp.toml BENCH --corner CORNER` | one bench at one corner, while designing (`--schematic` for the schematics of the drawn blocks) |
 | `signoff extract signoff/ota.toml ota` | LVS of one drawn block in seconds, while drawing |
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores. The chopped mode's runs now take most of the time: bench chop's 150 mismatch runs take about half a CPU-minute each, and the top bench 10 to 18 CPU-minutes a corner (614 s at ss_hot to 1,066 s at ff_cold, each corner run alone by `signoff sim`). `make signoff` in the working tree, with the chopped sequence in a bench of its own (top_chop) and a longer timeline, took 170 CPU-minutes (user plus sys) and 31 minutes on 8 cores, because signoff started that bench only after bench chop. The chopped sequence is now the second part of the top bench, which signoff starts first.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores. The chopped mode's runs now take most of the time: bench chop's 150 mismatch runs take about half a CPU-minute each, and the top bench 10 to 18 CPU-minutes a corner (614 s at ss_hot to 1,066 s at ff_cold, each corner run alone by `signoff sim`). `make signoff` in the working tree, with the chopped sequence in a bench of its own (top_chop) and a longer timeline, took 170 CPU-minutes (user plus sys) and 31 minutes on 8 cores, because signoff started that bench only after bench chop. The chopped sequence is now the second part of the top bench, which signoff starts first. A clean clone of commit 0fdc78c took 26 min 0 s on 8 cores and 188.3 CPU-minutes, over CI's 25 minutes and 180 CPU-minutes (doc/failures.md, CI at its CPU limit).
 
 ## Repository
 
@@ -209,5 +209,7 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 ## Open items
 
 signoff/pending holds four rows and one item of our own. The stretch row input_noise misses its goal (doc/failures.md). The rows flow_violations, flow_slack_slow and flow_slack_fast wait for the sequencer's pass through the kit's stock OpenROAD flow, which is the next work, so the models configuration ends in SIGNOFF OPEN. Every other row of the specification, and every row of our own, is met with the OTA and the ladder extracted.
+
+CI misses its budget of 25 minutes and 180 CPU-minutes by a few percent, and the time varies with the machine's load (doc/failures.md, CI at its CPU limit).
 
 The model (lepbridgeamp/model.py) is of the amplifier with CHOP = 0 and has not yet gained the chopped mode's residual offset, ripple and folded noise estimate. The item undrawn_blocks stands for the bias bank, the gain decoder, the test multiplexer, the nuller and the chopper driver, which are not drawn yet, so the whole-circuit rows run on their schematics with estimated wire loads, and signoff labels those rows "on the schematic" although the OTA and the ladder in them are extracted.
