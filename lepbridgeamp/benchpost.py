@@ -3,7 +3,6 @@ import pathlib
 import sys
 
 import numpy as np
-from scipy import optimize
 
 from lepbridgeamp import chop, measure, rawfile
 
@@ -261,6 +260,10 @@ def settled_value(edges, means, skip=2):
         basis = np.column_stack([np.ones_like(elapsed), np.exp(-elapsed / tau)])
         solution, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
         return float(np.sum((basis @ solution - values) ** 2)), float(solution[0]), float(solution[1])
+
+    # scipy takes a third of a second to load, and only the top bench's post needs it, so it is
+    # loaded here rather than in each of bench chop's 150 posts
+    from scipy import optimize
 
     # A coarse grid, then a bounded search between the grid points beside the best
     grid = np.geomspace(period / 2, 100 * period, 400)

@@ -210,6 +210,6 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 
 signoff/pending holds four rows and one item of our own. The stretch row input_noise misses its goal (doc/failures.md). The rows flow_violations, flow_slack_slow and flow_slack_fast wait for the sequencer's pass through the kit's stock OpenROAD flow, which is the next work, so the models configuration ends in SIGNOFF OPEN. Every other row of the specification, and every row of our own, is met with the OTA and the ladder extracted.
 
-CI misses its budget of 25 minutes and 180 CPU-minutes by a few percent, and the time varies with the machine's load (doc/failures.md, CI at its CPU limit).
+CI misses its budget of 25 minutes and 180 CPU-minutes by a few percent, and the time varies with the machine's load. Clean clones of commits 0fdc78c and 82c0dbd, with the same benches, took 26 min 0 s with 188.3 CPU-minutes and 25 min 4 s with 181.7 (doc/failures.md, CI at its CPU limit). In a trial of a shorter top-bench timeline the sequencer miscounted after the TM 01 entry at ff_cold, for a reason not yet found (doc/failures.md).
 
 The model (lepbridgeamp/model.py) is of the amplifier with CHOP = 0 and has not yet gained the chopped mode's residual offset, ripple and folded noise estimate. The item undrawn_blocks stands for the bias bank, the gain decoder, the test multiplexer, the nuller and the chopper driver, which are not drawn yet, so the whole-circuit rows run on their schematics with estimated wire loads, and signoff labels those rows "on the schematic" although the OTA and the ladder in them are extracted.
