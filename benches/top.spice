@@ -6,7 +6,8 @@ lepbridgeamp whole circuit through every GAIN and TM code, then the chopped mode
 * SEQUENCE WITH CHOP = 0
 * Each GAIN code holds two bridge states (REF - 50 mV, REF + 50 mV) for 10 us each,
 * from 20 us. TM then walks 01 (offset read), 10 (monitor), 11 (power-down) and 00.
-* Edges are 10 ns. The times below are read back by the post script.
+* Edges are 10 ns. The post script keeps its own copy of the times below, and a test checks
+* that the chopped part's windows still match them.
 *
 * CHOPPED SEQUENCE
 * From 185 us, gain 8 with the bridge at REF. CLK starts at 188 us with CHOP low. CHOP rises at

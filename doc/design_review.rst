@@ -335,7 +335,9 @@ their schematics, and the sequencer as the kit's standard-cell transistors.
        reltol 1e-4 with KLU, of which the last 8 periods are averaged. The whole circuit
        runs once a corner in the top bench, and make floor runs bench chop at a tenth of
        its reltol.
-     - Row offset_chopped within CI's time; runs/chop-floor.md.
+     - Row offset_chopped; runs/chop-floor.md. A run takes about 30 s of CPU alone, but CI as a
+       whole still misses its 25 minutes and 180 CPU-minutes (doc/failures.md, CI at its
+       CPU limit).
    * - 33
      - The chopped offset read carries the TEST gate's drop into the tester's 1 MOhm.
      - minor
@@ -374,5 +376,5 @@ The built chopped mode departs from the plan in these points, each for the reaso
 - The nulling loop crosses over at 26 to 55 kHz instead of 10 to 30 kHz, so that a change of
   gain, input or TM while chopping settles in tens of microseconds (doc/failures.md). Rows
   null_loop_crossover_low and null_loop_crossover_high bound it at 10 and 100 kHz.
-- Bench chop runs at reltol 1e-4 instead of 1e-5, to stay within CI's time, and make floor
+- Bench chop runs at reltol 1e-4 instead of 1e-5, to keep CI's time down, and make floor
   records the change at 1e-5.

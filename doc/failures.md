@@ -232,11 +232,11 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
 - **Seen:** a clean-clone CI run with the chopped mode used 180.0 CPU-minutes (user plus sys) in 24 min 36 s, and the run before it 177.2, against CI's 180. Bench chop's 150 runs took about 80 of them and the top bench about 72. Cut at 185 us, the top bench's part with CHOP = 0 took 30 s at tt and at ff_cold. The rest went to the chopped part, at about 110 time points a CLK cycle, since the sequencer's cells switch at every edge.
 - **Cause:** in bench chop each of the seven operating points spent 100 direct Newton iterations before it converged by gmin stepping. The top bench clocked the sequencer at 10 MHz for 4 us, where two chopping periods give the ripple.
-- **Fix:** bench chop starts its operating points with gmin stepping (noopiter). Its figures came out the same to the last printed digit at all five corners, and each run is about a second shorter. The top bench's 10 MHz segment lasts 2.4 us, and the bench runs at vntol 1e-5 like bench chop. At ff_cold vntol alone moved each microvolt figure by at most 0.06 uV. With both changes the bench took 1,066 s at ff_cold against 1,146 s, and 64 CPU-minutes over the five corners against 68. Against the CI run of 180.0 CPU-minutes the input-range offsets moved by at most 0.55 uV and the fitted offset_read_chopped by 1.8 uV, both at ss_hot. Looser numerics were tried and left. Device bypass broke bench chop's operating points, and gear integration took 8% longer on the top bench at ff_cold. trtol 80, chgtol 1e-13 and abstol 1e-10 each moved bench chop's offset on one sample at tt by 3.3 to 6.2 uV, and a trtol above the default makes the cells miscount (above).
+- **Fix:** bench chop starts its operating points with gmin stepping (noopiter). Its figures came out the same to the last printed digit at all five corners, and each run is about a second shorter. The top bench's 10 MHz segment lasts 2.4 us, and the bench runs at vntol 1e-5 like bench chop. At ff_cold vntol alone moved each microvolt figure by at most 0.06 uV (top bench run outside signoff on its generated deck, OTA and ladder extracted). With both changes the bench took 1,066 s at ff_cold against 1,146 s, and 64 CPU-minutes over the five corners against 68. Against the CI run of 180.0 CPU-minutes the input-range offsets moved by at most 0.55 uV and the fitted offset_read_chopped by 1.8 uV, both at ss_hot. Looser numerics were tried and left. Device bypass broke bench chop's operating points, and gear integration took 8% longer on the top bench at ff_cold. trtol 80, chgtol 1e-13 and abstol 1e-10 each moved bench chop's offset on one sample at tt by 3.3 to 6.2 uV, and a trtol above the default makes the cells miscount (above).
 - **Not yet met:** the clean-clone CI run of commit 0fdc78c, with the fix, used 188.3 CPU-minutes in 26 min 0 s, so the budget is still missed, and the 25 minutes as well. A clean clone of commit 82c0dbd, with the same benches, took 181.7 CPU-minutes in 25 min 4 s. benchpost now loads scipy only for the top bench's fits, which takes about 0.4 s of CPU from each of bench chop's 150 posts. The CPU time of a run depends on the load. One sample of bench chop at tt took 31.0 s of CPU alone, 35.0 s with four at once and 38.3 s with eight at once, as signoff runs them. The same deck run alone took 27.9 s and 31.2 s at two times of the same day. Shorter records in bench chop or shorter fit windows in the top bench would save more, but on the existing runs a 12 us record shrank the 3 sigma spread by up to 7 uV and an 8 us input-range window moved the ss_hot fit from -10.9 to -29.9 uV, so both would flatter the figures.
 
 ### Sequencer miscount at TM 01 entry in a shorter timeline
 
-- **Seen:** top bench at ff_cold, with a trial timeline 3 us shorter than the committed one (CLK from 188.5 us, the settle window to 213 us, the 4 MHz segment of 4 us), whole circuit with the sequencer as transistors: 83 of 528 cycles wrong. The count jumped at the first CLK edge after TM switched to 01, 100 ns after it, and stayed shifted to the end. The other four corners counted right in the same timeline, and so did all five in the committed timeline, where TM 01 comes at the same point of the clock.
+- **Seen:** top bench at ff_cold (`signoff sim`, OTA and ladder extracted, the other blocks from their schematics, the sequencer as transistors), with a trial timeline 3 us shorter than the committed one (CLK from 188.5 us, the settle window to 213 us, the 4 MHz segment of 4 us): 83 of 528 cycles wrong. The count jumped at the first CLK edge after TM switched to 01, 100 ns after it, and stayed shifted to the end. The other four corners counted right in the same timeline, and so did all five in the committed timeline, where TM 01 comes at the same point of the clock.
 - **Cause:** not established. It may be the step control skipping a flop's latching, as above, or a real upset of the cells by the TM change, for instance through their supply. VDDL and the cells' inner nodes were not saved in the run.
 - **Fix:** none yet. The trial timeline was dropped and the committed one kept. A run that saves VDDL and CLK at the cells, at a tenth of the reltol around the TM 01 entry, would tell the two apart.
