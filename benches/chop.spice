@@ -15,11 +15,12 @@ vgain1 gain1_drive 0 {vdd}
 vgain0 gain0_drive 0 {vdd}
 
 * SEQUENCER
-* CLK 8 MHz: PHI is count bit 2, SAMPLE is high through counts 1 and 5. The record starts 4 ns
-* before the end of count 1, the middle of the first half, where the integrator's triangle
-* crosses its mean; the driver opens the hold as SAMPLE_IN falls.
-vphi phi_drive 0 dc 0 pulse(0 {vdd} 253n 2n 2n 498n 1u)
-vsample sample_drive 0 dc {vdd} pulse({vdd} 0 3n 2n 2n 373n 500n)
+* CLK 8 MHz: PHI is count bit 2, SAMPLE is high through counts 1 and 5, and the driver opens the
+* hold as SAMPLE_IN falls, at the middle of each half, for 20 to 30 ns. Every run starts 31 ns
+* after SAMPLE_IN fell, once the hold has closed, so that NULLP and NULLN start at the levels that
+* the last hold left.
+vphi phi_drive 0 dc 0 pulse(0 {vdd} 219n 2n 2n 498n 1u)
+vsample sample_drive 0 dc {vdd} pulse(0 {vdd} 343n 2n 2n 123n 500n)
 ven en_drive 0 {vdd}
 
 * HELD PHASES
@@ -31,14 +32,17 @@ shold_sample hold_high sample hold_on 0 preset_switch
 shold_sample_b sample_b 0 hold_on 0 preset_switch
 
 * PRESET
-* The integrator starts where OUT - REF is nulled. The bench forces NULLP and NULLN, and the
-* integrator's nodes inside the nuller, through these switches, which open after 2 ns. Forcing the
-* held levels alone would leave the integrator off by the stage's current through the hold switch.
+* The integrator starts where OUT - REF is nulled. The bench forces the integrator's outputs and
+* NULLP and NULLN through these switches, which open after 2 ns. Forcing the held levels alone
+* would leave the integrator off by the stage's current through the hold switch. The two pairs
+* have their own common-mode levels, which the shots below take from a first run.
 vpreset_p preset_p 0 0
 vpreset_n preset_n 0 0
+vpreset_hold_p preset_hold_p 0 0
+vpreset_hold_n preset_hold_n 0 0
 vpreset_on preset_on 0 dc 0 pwl(0 1 2n 1 2.5n 0)
-spreset_p preset_p nullp preset_on 0 preset_switch
-spreset_n preset_n nulln preset_on 0 preset_switch
+spreset_p preset_hold_p nullp preset_on 0 preset_switch
+spreset_n preset_hold_n nulln preset_on 0 preset_switch
 spreset_int_p preset_p xnuller.int_p preset_on 0 preset_switch
 spreset_int_n preset_n xnuller.int_n preset_on 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e14
@@ -80,6 +84,8 @@ let trial_p = common + trial / 2
 let trial_n = common - trial / 2
 alter vpreset_p dc = $&trial_p
 alter vpreset_n dc = $&trial_n
+alter vpreset_hold_p dc = $&trial_p
+alter vpreset_hold_n dc = $&trial_n
 alter vpreset_on dc = 1
 op
 let slope = ((v(out) - v(ref)) / 8 - op3.held) / op3.trial
@@ -88,6 +94,8 @@ let preset_p = op3.common + target / 2
 let preset_n = op3.common - target / 2
 alter vpreset_p dc = $&preset_p
 alter vpreset_n dc = $&preset_n
+alter vpreset_hold_p dc = $&preset_p
+alter vpreset_hold_n dc = $&preset_n
 alter vpreset_on dc = 0
 
 * GAIN WITH THE NULLING LOOP CLOSED
@@ -113,8 +121,107 @@ echo "phase1_offset_uv = $&phase1_uv"
 echo "phase2_offset_uv = $&phase2_uv"
 echo "unchopped_offset_uv = $&unchopped_uv"
 
+* COMMON MODE
+* In the chopped steady state the integrator's and the held levels' common mode lie up to 3 mV
+* from the held phases' mean, and through the aux pair's mismatch that moves the offset by tens of
+* microvolts for two or three periods. A first run of two periods from the static preset leaves
+* both common modes and the integrator's state at their chopped levels, within 0.1 mV, and the
+* shots and the record start from them. 2 us after the start is the phase of the start.
+tran 2n 2.3u 0 20n
+set first_run = $curplot
+meas tran lead_int_p find v(xnuller.int_p) at=2u
+meas tran lead_int_n find v(xnuller.int_n) at=2u
+meas tran lead_hold_p find v(nullp) at=2u
+meas tran lead_hold_n find v(nulln) at=2u
+set common = "($&lead_int_p + $&lead_int_n) / 2"
+set hold_common = "($&lead_hold_p + $&lead_hold_n) / 2"
+set lead = "$&lead_int_p - $&lead_int_n"
+
+* SHOOTING
+* The nulling loop relaxes towards the periodic steady state with a time constant of 4 to 6 us.
+* Each shot runs two whole periods from a preset d of the integrator's differential state and
+* takes its drift D(d), the mean over the second period less that over the first. D is a line in
+* d, and its zero is the preset of the steady state. The first shot starts where the first run
+* ended and the second 1 mV above it. PHI rises at 220 ns and every microsecond after.
+let shot_p = $common + ($lead) / 2
+let shot_n = $common - ($lead) / 2
+let shot_hold_p = $hold_common + ($lead) / 2
+let shot_hold_n = $hold_common - ($lead) / 2
+alter vpreset_p dc = $&shot_p
+alter vpreset_n dc = $&shot_n
+alter vpreset_hold_p dc = $&shot_hold_p
+alter vpreset_hold_n dc = $&shot_hold_n
+tran 2n 2.3u 0 20n
+set static_shot = $curplot
+let state = v(xnuller.int_p) - v(xnuller.int_n)
+meas tran static_first avg state from=0.22u to=1.22u
+meas tran static_second avg state from=1.22u to=2.22u
+set static_first = "$&static_first"
+set static_second = "$&static_second"
+
+let shot_p = $common + ($lead + 1e-3) / 2
+let shot_n = $common - ($lead + 1e-3) / 2
+let shot_hold_p = $hold_common + ($lead + 1e-3) / 2
+let shot_hold_n = $hold_common - ($lead + 1e-3) / 2
+alter vpreset_p dc = $&shot_p
+alter vpreset_n dc = $&shot_n
+alter vpreset_hold_p dc = $&shot_hold_p
+alter vpreset_hold_n dc = $&shot_hold_n
+tran 2n 2.3u 0 20n
+set step_shot = $curplot
+let state = v(xnuller.int_p) - v(xnuller.int_n)
+meas tran step_first avg state from=0.22u to=1.22u
+meas tran step_second avg state from=1.22u to=2.22u
+let drift_slope = (step_second - step_first - ($static_second - $static_first)) / 1e-3
+let settled = $lead - ($static_second - $static_first) / drift_slope
+let decay = (step_second - ($static_second)) / (step_first - ($static_first))
+let settled_p = $common + settled / 2
+let settled_n = $common - settled / 2
+let settled_hold_p = $hold_common + settled / 2
+let settled_hold_n = $hold_common - settled / 2
+alter vpreset_p dc = $&settled_p
+alter vpreset_n dc = $&settled_n
+alter vpreset_hold_p dc = $&settled_hold_p
+alter vpreset_hold_n dc = $&settled_hold_n
+let preset_move_uv = 1e6 * (settled - op4.target) * op4.slope
+echo "preset_move_uv = $&preset_move_uv"
+set decay = "$&decay"
+set settled = "$&settled"
+
 * CHOPPED RECORD
-tran 2n 16u 0 20n
+* Eight whole periods from the preset of the steady state. The shots give the loop's decay a
+* period, and the post script fails a record whose drift over its periods is more than 1 uV of
+* input offset would make. Where the drift is half that, a Newton step with that decay gives the
+* preset of a second record.
+tran 2n 8.3u 0 20n
+set record = $curplot
+let state = v(xnuller.int_p) - v(xnuller.int_n)
+meas tran record_first avg state from=0.22u to=1.22u
+meas tran record_last avg state from=7.22u to=8.22u
+let record_drift = record_last - record_first
+let unsettled = abs(record_drift * op4.slope / (7 * (1 - $decay)))
+if unsettled > 0.5e-6
+  let settled = $settled + record_drift / (1 - $decay ^ 7)
+  let settled_p = $common + settled / 2
+  let settled_n = $common - settled / 2
+  let settled_hold_p = $hold_common + settled / 2
+  let settled_hold_n = $hold_common - settled / 2
+  alter vpreset_p dc = $&settled_p
+  alter vpreset_n dc = $&settled_n
+  alter vpreset_hold_p dc = $&settled_hold_p
+  alter vpreset_hold_n dc = $&settled_hold_n
+  tran 2n 8.3u 0 20n
+  set record = $curplot
+end
+
+setplot $first_run
+write chop.raw v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n)
+set appendwrite
+setplot $static_shot
+write chop.raw v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n)
+setplot $step_shot
+write chop.raw v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n)
+setplot $record
 write chop.raw v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)
 .endc
 .end

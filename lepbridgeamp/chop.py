@@ -1,3 +1,6 @@
+import math
+from dataclasses import dataclass
+
 import numpy as np
 
 from lepbridgeamp import measure
@@ -8,20 +11,20 @@ AUX_RATIO = 10               # NULLP moves the OTA like a tenth of its step at I
 
 
 # WINDOW
-def rising_edges(time, clock):
-    """Times at which a clock rises through the middle of its swing."""
+def rising_edges(time, clock, direction="rise"):
+    """Times at which a clock rises, or with direction "fall" falls, through the middle of its swing."""
     clock = np.asarray(clock, dtype=float)
     low, high = float(np.min(clock)), float(np.max(clock))
     if high - low <= 0:
         raise measure.MeasureError("the clock does not toggle")
-    return measure.crossings(time, clock, (low + high) / 2, "rise")
+    return measure.crossings(time, clock, (low + high) / 2, direction)
 
 
-def last_periods(time, clock, count=PERIODS):
-    """Start and stop of the last count whole clock periods in the record."""
+def last_periods(time, clock, count=PERIODS, direction="rise"):
+    """Start and stop of the last count whole clock periods in the record, between edges of a direction."""
     if count < 1:
         raise measure.MeasureError("at least one period is needed")
-    edges = rising_edges(time, clock)
+    edges = rising_edges(time, clock, direction)
     if len(edges) < count + 1:
         raise measure.MeasureError(f"the record holds {max(len(edges) - 1, 0)} whole periods, "
                                    f"{count} are needed")
@@ -67,6 +70,82 @@ def drift_uv(time, out, ref, start, stop, gain=GAIN):
     middle = (start + stop) / 2
     return (input_offset_uv(time, out, ref, middle, stop, gain)
             - input_offset_uv(time, out, ref, start, middle, gain))
+
+
+def period_means(time, signal, edges):
+    """Mean of a signal over each whole period between successive edges."""
+    return [exact_mean(time, signal, begin, end) for begin, end in zip(edges[:-1], edges[1:])]
+
+
+# STEADY STATE
+UNSETTLED_LIMIT_UV = 1.0
+
+
+def integrator_state(plot):
+    """The integrator's differential state, int_p - int_n."""
+    return np.asarray(plot["v(xnuller.int_p)"], dtype=float) - np.asarray(plot["v(xnuller.int_n)"], dtype=float)
+
+
+@dataclass
+class Shot:
+    preset: float                # integrator state at the start of the shot
+    first: float                 # its mean over the first whole period
+    second: float                # and over the second
+    offset: float                # input offset over the first whole period, in volts
+
+    @property
+    def drift(self):
+        return self.second - self.first
+
+
+def shot(plot, gain=GAIN):
+    """The integrator's state over the first two whole periods of a shot from a preset."""
+    time = plot["time"]
+    edges = rising_edges(time, plot["v(phi)"])
+    if len(edges) < 3:
+        raise measure.MeasureError(f"a shot holds {max(len(edges) - 1, 0)} whole periods, 2 are needed")
+    state = integrator_state(plot)
+    first, second = period_means(time, state, edges[:3])
+    offset = 1e-6 * input_offset_uv(time, plot["v(out)"], plot["v(ref)"], edges[0], edges[1], gain)
+    return Shot(float(state[0]), first, second, offset)
+
+
+@dataclass
+class Settling:
+    decay: float                 # share of the state's distance from the steady state left after a period
+    aux_gain: float              # input offset for each volt of integrator state
+    tau: float                   # the nulling loop's time constant, in seconds
+    record_drift: float          # integrator state over the record's last period less its first
+    unsettled_uv: float          # input offset that would integrate to that drift
+
+
+def settling(static, step, record):
+    """How far the record lies from the periodic steady state, from the two shots and the record.
+
+    The shots differ only in their distance from the steady state, so the ratio of their
+    differences over the second and the first period is the loop's decay a period, and the ratio
+    of their input offsets and states is the input offset a volt of state. A volt of input offset
+    then moves the state by (1 - decay) / aux_gain a period, and the record's drift over its last
+    eight periods, divided by that, is the input offset left unsettled.
+    """
+    if step.first == static.first:
+        raise measure.MeasureError("the two shots start from the same state")
+    decay = (step.second - static.second) / (step.first - static.first)
+    if not 0 < decay < 1:
+        raise measure.MeasureError(f"the shots' distance from the steady state changes by {decay:g} "
+                                   "a period, so the nulling loop is not settling")
+    aux_gain = (step.offset - static.offset) / (step.first - static.first)
+    if aux_gain == 0:
+        raise measure.MeasureError("the integrator's state does not move the input offset")
+    time = record["time"]
+    edges = rising_edges(time, record["v(phi)"])[-PERIODS - 1:]
+    if len(edges) < PERIODS + 1:
+        raise measure.MeasureError(f"the record holds {max(len(edges) - 1, 0)} whole periods, {PERIODS} are needed")
+    period = float(np.mean(np.diff(edges)))
+    means = period_means(time, integrator_state(record), edges)
+    drift = means[-1] - means[0]
+    per_volt = (1 - decay) / abs(aux_gain) * (len(means) - 1)
+    return Settling(decay, aux_gain, -period / math.log(decay), drift, 1e6 * abs(drift) / per_volt)
 
 
 # LOOP GAIN

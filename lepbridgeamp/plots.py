@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from lepbridgeamp import benchpost, datasheet, measure, model, rawfile
+from lepbridgeamp import benchpost, chop, datasheet, measure, model, rawfile
 from lepbridgeamp.benchpost import loop_gains
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -321,7 +321,7 @@ def settling_error(path):
     time, phi = plot["time"], plot["v(xchip.phi)"]
     offset = (plot["v(out)"] - plot["v(ref)"]) / 8
     edges = benchpost.whole_periods(time, phi, *benchpost.SETTLE_WINDOW)
-    means = benchpost.period_means(time, offset, edges)
+    means = chop.period_means(time, offset, edges)
     final, _ = benchpost.settled_value(edges, means, skip=len(means) - 2 * benchpost.FINAL_PERIODS)
     ends = np.array(edges[1:]) - benchpost.CHOP_RISE
     return ends, 1e6 * (np.array(means) - final)

@@ -10,6 +10,15 @@ PERIOD = 1e-6
 # RAW FILES
 def write_raw(path, plotname, columns, is_complex=False):
     """An ngspice ASCII raw file of one plot; the first column is the scale."""
+    path.write_text(raw_text(plotname, columns, is_complex))
+
+
+def write_plots(path, plots):
+    """An ngspice ASCII raw file of several transient plots, one after another."""
+    path.write_text("".join(raw_text("Transient Analysis", columns) for columns in plots))
+
+
+def raw_text(plotname, columns, is_complex=False):
     names = list(columns)
     points = len(columns[names[0]])
     lines = ["Title: test", "Date: today", f"Plotname: {plotname}",
@@ -25,7 +34,7 @@ def write_raw(path, plotname, columns, is_complex=False):
         for index, name in enumerate(names):
             value = columns[name][point]
             lines.append(f"{point}\t{text(value)}" if index == 0 else f"\t{text(value)}")
-    path.write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 def chopped_record(offset_uv, ripple_mv, periods=12, points_per_period=400, gain=8):
@@ -47,6 +56,39 @@ def chop_columns(time, phi, out, ref):
             "v(xnuller.int_p)": level + 0.001, "v(xnuller.int_n)": level - 0.001,
             "i(vdd)": np.full_like(time, -150e-6), "i(vsupply_nuller)": np.full_like(time, 5e-6),
             "i(vsupply_chopdrive)": np.full_like(time, 1.5e-6)}
+
+
+def relaxing_columns(preset, settled=-20e-3, tau=4.3e-6, aux_gain=0.12, offset_uv=5.0, periods=2,
+                     points_per_period=400):
+    """A shot or record of a first-order nulling loop, from an integrator state preset at time 0.
+
+    PHI rises at 0.5 us and every microsecond after. The state relaxes to settled with tau, and
+    the input offset is offset_uv plus aux_gain times the state's distance from settled.
+    """
+    time = np.linspace(0, (periods + 0.8) * PERIOD, int((periods + 0.8) * points_per_period) + 1)
+    phi = np.where((time / PERIOD) % 1 < 0.5, 0.0, 1.8)
+    state = settled + (preset - settled) * np.exp(-time / tau)
+    ref = np.full_like(time, 0.6)
+    out = ref + 8 * (offset_uv * 1e-6 + aux_gain * (state - settled))
+    columns = chop_columns(time, phi, out, ref)
+    columns["v(xnuller.int_p)"] = 0.8 + state / 2
+    columns["v(xnuller.int_n)"] = 0.8 - state / 2
+    return columns
+
+
+# PHI steps between two samples, so its edges are read half a sample early
+FIRST_EDGE = 0.5e-6 - PERIOD / 800
+
+
+def period_mean_of_relaxation(preset, settled, tau, start):
+    """Exact mean of settled + (preset - settled) exp(-t / tau) over one period from start."""
+    return settled + (preset - settled) * tau / PERIOD * (np.exp(-start / tau) - np.exp(-(start + PERIOD) / tau))
+
+
+def as_plot(columns):
+    plot = rawfile.Plot("test", "Transient Analysis", "real", list(columns))
+    plot.data = {name: np.asarray(values) for name, values in columns.items()}
+    return plot
 
 
 def figures(output):
@@ -146,16 +188,108 @@ def test_a_gain_of_zero_is_an_error():
         chop.input_offset_uv(time, out, ref, 0, 1e-6, gain=0)
 
 
+# STEADY STATE
+def test_shot_takes_the_means_of_its_first_two_periods():
+    shot = chop.shot(as_plot(relaxing_columns(-21e-3)))
+    assert shot.preset == pytest.approx(-21e-3, rel=1e-12)
+    assert shot.first == pytest.approx(period_mean_of_relaxation(-21e-3, -20e-3, 4.3e-6, FIRST_EDGE), abs=1e-9)
+    assert shot.second == pytest.approx(period_mean_of_relaxation(-21e-3, -20e-3, 4.3e-6, FIRST_EDGE + PERIOD), abs=1e-9)
+    assert shot.drift == pytest.approx(shot.second - shot.first, rel=1e-12)
+    # The input offset is 5 uV plus 0.12 of the state's distance from its steady state
+    distance = period_mean_of_relaxation(-21e-3, -20e-3, 4.3e-6, FIRST_EDGE) + 20e-3
+    assert shot.offset == pytest.approx(5e-6 + 0.12 * distance, rel=1e-6)
+
+
+def test_a_shot_of_one_period_fails():
+    columns = relaxing_columns(-21e-3, periods=1)
+    with pytest.raises(MeasureError, match="1 whole periods, 2 are needed"):
+        chop.shot(as_plot(columns))
+
+
+def test_settling_gives_the_decay_and_time_constant_of_a_first_order_loop():
+    static = chop.shot(as_plot(relaxing_columns(-20.1e-3)))
+    step = chop.shot(as_plot(relaxing_columns(-19.1e-3)))
+    record = as_plot(relaxing_columns(-20e-3, periods=8))
+    settling = chop.settling(static, step, record)
+    assert settling.decay == pytest.approx(np.exp(-1 / 4.3), rel=1e-6)
+    assert settling.tau == pytest.approx(4.3e-6, rel=1e-5)
+    assert settling.aux_gain == pytest.approx(0.12, rel=1e-6)
+    assert settling.record_drift == pytest.approx(0.0, abs=1e-15)
+    assert settling.unsettled_uv == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unsettled_offset_of_a_record_that_starts_away_from_the_steady_state():
+    # The record starts 20 uV of state away, 2.4 uV at the input. Its drift from the first to the
+    # eighth period, divided by 7 (1 - decay) / aux_gain, is the unsettled input offset.
+    static = chop.shot(as_plot(relaxing_columns(-20.1e-3)))
+    step = chop.shot(as_plot(relaxing_columns(-19.1e-3)))
+    record = as_plot(relaxing_columns(-20e-3 + 20e-6, periods=8))
+    settling = chop.settling(static, step, record)
+    drift = (period_mean_of_relaxation(20e-6, 0, 4.3e-6, FIRST_EDGE + 7 * PERIOD)
+             - period_mean_of_relaxation(20e-6, 0, 4.3e-6, FIRST_EDGE))
+    decay = np.exp(-1 / 4.3)
+    assert settling.record_drift == pytest.approx(drift, rel=1e-4)
+    assert drift < 0
+    assert settling.unsettled_uv == pytest.approx(1e6 * abs(drift) * 0.12 / (7 * (1 - decay)), rel=1e-4)
+    assert 1.0 < settling.unsettled_uv < 2.4
+
+
+def test_unsettled_offset_is_a_magnitude_for_either_sign_of_gain_and_drift():
+    results = []
+    for aux_gain, start in ((0.12, 20e-6), (-0.12, 20e-6), (0.12, -20e-6)):
+        static = chop.shot(as_plot(relaxing_columns(-20.1e-3, aux_gain=aux_gain)))
+        step = chop.shot(as_plot(relaxing_columns(-19.1e-3, aux_gain=aux_gain)))
+        record = as_plot(relaxing_columns(-20e-3 + start, aux_gain=aux_gain, periods=8))
+        results.append(chop.settling(static, step, record))
+    assert results[1].aux_gain == pytest.approx(-0.12, rel=1e-6)
+    assert results[2].record_drift == pytest.approx(-results[0].record_drift, rel=1e-9)
+    for settling in results[1:]:
+        assert settling.unsettled_uv == pytest.approx(results[0].unsettled_uv, rel=1e-9)
+
+
+def test_settling_needs_two_different_shots():
+    static = chop.shot(as_plot(relaxing_columns(-20.1e-3)))
+    record = as_plot(relaxing_columns(-20e-3, periods=8))
+    with pytest.raises(MeasureError, match="same state"):
+        chop.settling(static, static, record)
+
+
+def test_settling_fails_on_a_loop_that_does_not_settle():
+    # A negative time constant: the state runs away from the steady state
+    static = chop.shot(as_plot(relaxing_columns(-20.1e-3, tau=-4.3e-6)))
+    step = chop.shot(as_plot(relaxing_columns(-19.1e-3, tau=-4.3e-6)))
+    record = as_plot(relaxing_columns(-20e-3, periods=8))
+    with pytest.raises(MeasureError, match="not settling"):
+        chop.settling(static, step, record)
+
+
+def test_settling_needs_eight_periods_of_record():
+    static = chop.shot(as_plot(relaxing_columns(-20.1e-3)))
+    step = chop.shot(as_plot(relaxing_columns(-19.1e-3)))
+    with pytest.raises(MeasureError, match="7 whole periods, 8 are needed"):
+        chop.settling(static, step, as_plot(relaxing_columns(-20e-3, periods=7)))
+
+
 # CHOP BENCH
+def chop_plots(record):
+    """The first run and two shots of a loop that settles to a state of -20 mV, then the record."""
+    return [relaxing_columns(-20.3e-3), relaxing_columns(-20.1e-3), relaxing_columns(-19.1e-3), record]
+
+
 def test_chop_reads_offset_ripple_and_the_nuller(tmp_path, monkeypatch, capsys):
     time, phi, out, ref = chopped_record(-12.0, 0.8)
-    write_raw(tmp_path / "chop.raw", "Transient Analysis", chop_columns(time, phi, out, ref))
+    write_plots(tmp_path / "chop.raw", chop_plots(chop_columns(time, phi, out, ref)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     benchpost.chop_bench()
     values = figures(capsys.readouterr().out)
     assert values["offset_uv"] == pytest.approx(-12.0, abs=1e-4)
     assert values["ripple_mv"] == pytest.approx(0.8, rel=1e-6)
     assert values["drift_uv"] == pytest.approx(0.0, abs=1e-4)
+    assert values["shot_decay"] == pytest.approx(np.exp(-1 / 4.3), rel=1e-5)
+    assert values["shot_tau_us"] == pytest.approx(4.3, rel=1e-4)
+    assert values["aux_gain"] == pytest.approx(0.12, rel=1e-5)
+    assert values["record_drift_uv"] == pytest.approx(0.0, abs=1e-9)
+    assert values["unsettled_uv"] == pytest.approx(0.0, abs=1e-9)
     assert values["null_swing_mv"] == pytest.approx(2.5, rel=1e-6)
     assert values["null_moved_uv"] == pytest.approx(0.0, abs=1e-6)
     assert values["integrator_diff_mv"] == pytest.approx(2.0, rel=1e-6)
@@ -165,11 +299,27 @@ def test_chop_reads_offset_ripple_and_the_nuller(tmp_path, monkeypatch, capsys):
     assert values["supply_ua"] == pytest.approx(150.0, rel=1e-9)
 
 
+def test_chop_fails_on_a_record_that_is_not_settled(tmp_path, monkeypatch):
+    # 100 uV of state from the steady state, 12 uV at the input, drifts as about 6 uV would
+    write_plots(tmp_path / "chop.raw", chop_plots(relaxing_columns(-20e-3 + 100e-6, periods=8)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="not settled"):
+        benchpost.chop_bench()
+
+
+def test_chop_needs_the_first_run_two_shots_and_the_record(tmp_path, monkeypatch):
+    time, phi, out, ref = chopped_record(-12.0, 0.8)
+    write_raw(tmp_path / "chop.raw", "Transient Analysis", chop_columns(time, phi, out, ref))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="two shots and the record, found 1 plots"):
+        benchpost.chop_bench()
+
+
 def test_chop_fails_without_the_phase_clock(tmp_path, monkeypatch):
     time, phi, out, ref = chopped_record(0.0, 0.0)
     columns = chop_columns(time, phi, out, ref)
     del columns["v(phi)"]
-    write_raw(tmp_path / "chop.raw", "Transient Analysis", columns)
+    write_plots(tmp_path / "chop.raw", chop_plots(columns))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(KeyError, match="v\\(phi\\)"):
         benchpost.chop_bench()
@@ -177,7 +327,7 @@ def test_chop_fails_without_the_phase_clock(tmp_path, monkeypatch):
 
 def test_chop_fails_on_a_short_record(tmp_path, monkeypatch):
     time, phi, out, ref = chopped_record(0.0, 0.0, periods=6)
-    write_raw(tmp_path / "chop.raw", "Transient Analysis", chop_columns(time, phi, out, ref))
+    write_plots(tmp_path / "chop.raw", chop_plots(chop_columns(time, phi, out, ref)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="8 are needed"):
         benchpost.chop_bench()

@@ -38,22 +38,46 @@ def test_read_offset_fails_on_a_missing_or_garbled_figure(tmp_path):
         floor.read_offset(path)
 
 
-def test_record_gives_the_largest_change_by_magnitude():
-    text, value = floor.record(1e-4, 3, [1.0, -2.0, 5.0], [1.5, -4.0, 5.25], [0.5, -1.0, 5.0])
-    assert value == pytest.approx(2.0)
-    assert "| 2 | -2.000 | -4.000 | -2.000 |" in text
-    assert "| 2 | -1.000 | -2.000 | -1.000 |" in text
-    assert "Largest change over the last 4 us: 1.000 uV." in text
+def test_long_deck_replaces_the_shots_and_record():
+    text = "title\n.control\nop\n* SHOOTING\ntran 2n 2.3u\n* CHOPPED RECORD\ntran 2n 8.3u\n.endc\n.end\n"
+    deck = floor.long_deck(text)
+    assert "tran 2n 2.3u" not in deck and "tran 2n 8.3u" not in deck
+    assert "tran 2n 46.3u 0 20n" in deck
+    assert deck.startswith("title\n.control\nop\n* LONG RECORD\n")
+    assert deck.endswith(".endc\n.end\n")
 
 
-def test_short_record_takes_the_periods_before_twelve_microseconds(tmp_path):
+def test_long_deck_needs_the_shooting_section():
+    with pytest.raises(floor.FloorError):
+        floor.long_deck("title\n.control\ntran 2n 16u\n.endc\n.end\n")
+
+
+def test_record_gives_the_largest_changes_by_magnitude():
+    results = {"tt": ([1.0, -2.0, 5.0], [1.5, -4.0, 5.25], [0.5, -1.0, 5.0]),
+               "ss_hot": ([3.0, 4.0], [3.1, 3.7], [3.0, 4.5])}
+    text, summary = floor.record(1e-4, 3, results)
+    assert summary["tt"] == (pytest.approx(2.0), pytest.approx(1.0))
+    assert summary["ss_hot"] == (pytest.approx(0.3), pytest.approx(0.5))
+    assert "| 2 | -2.000 | -4.000 | -2.000 | -1.000 | +1.000 |" in text
+    assert "Numerical floor at tt: 2.000 uV. The long record differs from the shot figure by at most " \
+           "1.000 uV, within the floor." in text
+    assert "at most 0.500 uV, outside the floor." in text
+
+
+def test_long_offset_takes_the_last_eight_periods(tmp_path):
     # PHI rises at 0.25 us and every microsecond after, and the input offset steps from 8 to 80 uV
-    # at 10 us. The last 8 periods before 12 us run from 3.25 to 11.25 us, 6.75 us at 8 uV and
-    # 1.25 us at 80 uV, so their mean is 19.25 uV.
+    # at 10 us. The last 8 periods run from 7.25 to 15.25 us, 2.75 us at 8 uV and 5.25 us at
+    # 80 uV, so their mean is 55.25 uV.
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    shutil.copy(pathlib.Path(__file__).parent / "cases" / "chop" / "short_record.spice", tmp_path)
-    result = subprocess.run(["ngspice", "-b", "short_record.spice"], cwd=tmp_path, capture_output=True,
+    shutil.copy(pathlib.Path(__file__).parent / "cases" / "chop" / "offset_step.spice", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "offset_step.spice"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert floor.short_record_offset(tmp_path / "chop_short.raw") == pytest.approx(19.25, abs=0.05)
+    assert floor.long_offset(tmp_path / "offset_step.raw") == pytest.approx(55.25, abs=0.05)
+
+
+def test_long_post_needs_its_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        floor.long_post()
