@@ -10,13 +10,14 @@ lepbridgeamp whole circuit through every GAIN and TM code, then the chopped mode
 * that the chopped part's windows still match them.
 *
 * CHOPPED SEQUENCE
-* From 185 us, gain 8 with the bridge at REF. CLK starts at 188 us with CHOP low. CHOP rises at
-* 189 us and the nulling loop settles from a preset 4 mV away from its null. CLK runs at 4 MHz
-* from 214 us and at 10 MHz from 220 us, then at 8 MHz again from 222.4 us, when gain 4 takes a
-* 50 mV input step from 223 to 224.4 us. From 225.8 us gain 1 takes INP to 0.2 V and, from
-* 235.8 us, to 0.7 V. TM 01 reads the chopped offset on TEST from 245.8 us. CLK stops at
-* 259.775 us and CHOP falls within one cycle, then TM 00 and gain 8 return with the bridge at REF.
-* This part runs in the same bench so that signoff starts it with the first rows.
+* From 185 us, gain 8 with the bridge at REF. The noise bench's operating point is this state, and
+* the post script reads its nets at 187.9 us for runs/noise-point.md. CLK starts at 188 us with
+* CHOP low. CHOP rises at 189 us and the nulling loop settles from a preset 4 mV away from its
+* null. CLK runs at 4 MHz from 214 us and at 10 MHz from 220 us, then at 8 MHz again from 222.4 us,
+* when gain 4 takes a 50 mV input step from 223 to 224.4 us. From 225.8 us gain 1 takes INP to
+* 0.2 V and, from 235.8 us, to 0.7 V. TM 01 reads the chopped offset on TEST from 245.8 us. CLK
+* stops at 259.775 us and CHOP falls within one cycle, then TM 00 and gain 8 return with the
+* bridge at REF. This part runs in the same bench so that signoff starts it with the first rows.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vbridge bridge 0 pwl(0 0.55
 + 30u 0.55 30.01u 0.65 40u 0.65 40.01u 0.55
@@ -42,11 +43,13 @@ sforce force test force_on 0 tester_relay
 .model tester_relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * CLOCK
-* Four pulse trains in series, each with its number of pulses, so only one runs at a time.
-* Edges are 2 ns, and each train's rising edges fall on whole periods from its start.
+* Four pulse trains in series, each with its number of pulses, so only one runs at a time, and
+* each train's rising edges fall on whole periods from its start. At 8 MHz the edges are 2 ns.
+* The 4 and 10 MHz trains run at the datasheet's limits of CLK: edges of 20 ns, 60% duty at
+* 4 MHz and 40% at 10 MHz, each read at the middle of the swing.
 vclk8a clk_drive clk_a pulse(0 {vdd} 188u 2n 2n 60.5n 125n 208)
-vclk4 clk_a clk_b pulse(0 {vdd} 214u 2n 2n 123n 250n 24)
-vclk10 clk_b clk_c pulse(0 {vdd} 220u 2n 2n 48n 100n 24)
+vclk4 clk_a clk_b pulse(0 {vdd} 214u 20n 20n 130n 250n 24)
+vclk10 clk_b clk_c pulse(0 {vdd} 220u 20n 20n 20n 100n 24)
 vclk8b clk_c 0 pulse(0 {vdd} 222.4u 2n 2n 60.5n 125n 299)
 
 * INTEGRATOR PRESET
@@ -67,8 +70,10 @@ spreset_n xchip.xnuller.int_n preset_n preset_on 0 preset_switch
 .options reltol=1e-4 vntol=1e-5 klu
 
 .control
-save v(out) v(inp) v(ref) v(test) v(ibias) i(vdd) i(vforce) v(clk) v(xchip.phi) v(xchip.sample_seq) v(xchip.en_seq)
+save v(out) v(inp) v(ref) v(test) v(ibias) i(vdd) i(vforce) v(clk) v(xchip.clk_seq) v(xchip.phi) v(xchip.sample_seq) v(xchip.en_seq)
++ v(xchip.inn) v(xchip.inp_int) v(xchip.vbp) v(xchip.vcp) v(xchip.nullp) v(xchip.nulln)
 tran 2n 267.8u 0 20n
-write top.raw v(out) v(inp) v(ref) v(test) v(ibias) i(vdd) i(vforce) v(clk) v(xchip.phi) v(xchip.sample_seq) v(xchip.en_seq)
+write top.raw v(out) v(inp) v(ref) v(test) v(ibias) i(vdd) i(vforce) v(clk) v(xchip.clk_seq) v(xchip.phi) v(xchip.sample_seq) v(xchip.en_seq)
++ v(xchip.inn) v(xchip.inp_int) v(xchip.vbp) v(xchip.vcp) v(xchip.nullp) v(xchip.nulln)
 .endc
 .end

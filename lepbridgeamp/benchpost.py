@@ -227,6 +227,10 @@ CHOP_FALL, = later(82.836e-6)
 RELEASE_WINDOW = later(87.8e-6, 90.7e-6)
 SETTLE_BAND = 100e-6              # at the input
 FINAL_PERIODS = 8
+CLOCK_WINDOW = later(11e-6, 82.775e-6)
+POINT_AT, = later(10.9e-6)        # the noise bench's state, CLK not yet started
+POINT_NETS = {"out": "v(out)", "inn": "v(xchip.inn)", "inp_int": "v(xchip.inp_int)", "ibias": "v(ibias)",
+              "vbp": "v(xchip.vbp)", "vcp": "v(xchip.vcp)", "nullp": "v(xchip.nullp)", "nulln": "v(xchip.nulln)"}
 
 
 def whole_periods(time, phi, start, stop):
@@ -235,10 +239,6 @@ def whole_periods(time, phi, start, stop):
     if len(edges) < 2:
         raise measure.MeasureError(f"no whole chopping period between {start:g} and {stop:g} s")
     return edges
-
-
-def period_means(time, signal, edges):
-    return [chop.exact_mean(time, signal, begin, end) for begin, end in zip(edges[:-1], edges[1:])]
 
 
 def settled_value(edges, means, skip=2):
@@ -290,41 +290,75 @@ def settling_from_periods(edges, means, final, band, start):
     return outside[-1] - start
 
 
+def cycle_reads(time, edges, phi, sample, middle):
+    """PHI and SAMPLE of each cycle between successive clock edges, read just before the next edge."""
+    reads = []
+    for edge, following in zip(edges[:-1], edges[1:]):
+        at = following - 0.1 * (following - edge)
+        reads.append((bool(np.interp(at, time, phi) > middle), bool(np.interp(at, time, sample) > middle)))
+    return reads
+
+
+def count_errors(reads, start_count=0):
+    """Cycles whose PHI or SAMPLE differ from a count that starts at start_count.
+
+    PHI is count bit 2 and SAMPLE is high through counts 1 and 5.
+    """
+    errors = 0
+    for number, (read_phi, read_sample) in enumerate(reads):
+        count = (start_count + number) % 8
+        errors += int(read_phi != (count >= 4) or read_sample != (count % 4 == 1))
+    return errors
+
+
+def clock_edges(time, clock):
+    high = float(np.max(np.asarray(clock, dtype=float)))
+    if high <= 0:
+        raise measure.MeasureError("the clock never rises")
+    return measure.crossings(time, clock, high / 2, "rise"), high / 2
+
+
 def sequence_errors(time, clock, phi, sample, enable):
     """Cycles after EN rises in which PHI or SAMPLE differ from the count of CLK edges.
 
     The count is 0 in the cycle in which EN rises and one more at each later rising edge.
-    PHI is count bit 2 and SAMPLE is high through counts 1 and 5. Each cycle is read just
-    before the next edge. The check runs from EN's first rise to the last full CLK cycle
-    with EN high.
+    Each cycle is read just before the next edge. The check runs from EN's first rise to the
+    last full CLK cycle with EN high.
     """
-    high = float(np.max(np.asarray(clock, dtype=float)))
-    if high <= 0:
-        raise measure.MeasureError("the clock never rises")
-    middle = high / 2
-    edges = measure.crossings(time, clock, middle, "rise")
+    edges, middle = clock_edges(time, clock)
     enable_rise = measure.first_crossing(time, enable, middle, "rise")
     later = measure.crossings(time, enable, middle, "fall", after=enable_rise)
     enable_fall = later[0] if later else time[-1]
     # EN rises just after the clock edge that sets it
-    before = [index for index, edge in enumerate(edges) if edge <= enable_rise]
+    before = [edge for edge in edges if edge <= enable_rise]
     if not before:
         raise measure.MeasureError("EN rises before any clock edge")
-    start = before[-1]
-    errors = cycles = 0
-    for count, (edge, following) in enumerate(zip(edges[start:], edges[start + 1:])):
-        if following > enable_fall:
-            break
-        at = following - 0.1 * (following - edge)
-        expected_phi = (count % 8) >= 4
-        expected_sample = count % 4 == 1
-        read_phi = np.interp(at, time, phi) > middle
-        read_sample = np.interp(at, time, sample) > middle
-        cycles += 1
-        errors += int(read_phi != expected_phi or read_sample != expected_sample)
-    if cycles < 16:
-        raise measure.MeasureError(f"only {cycles} clock cycles with EN high")
-    return errors, cycles
+    edges = [edge for edge in edges if before[-1] <= edge <= enable_fall]
+    reads = cycle_reads(time, edges, phi, sample, middle)
+    if len(reads) < 16:
+        raise measure.MeasureError(f"only {len(reads)} clock cycles with EN high")
+    return count_errors(reads), len(reads)
+
+
+def free_sequence_errors(time, clock, phi, sample, enable, after):
+    """Cycles from EN's last rise, or from after, that differ from the count that fits them best.
+
+    For a sequencer that may start from any state: the count's start is not known, so each of
+    the eight is tried. EN must stay high to the end of the record.
+    """
+    edges, middle = clock_edges(time, clock)
+    rises = measure.crossings(time, enable, middle, "rise", after=after)
+    start = rises[-1] if rises else after
+    if np.interp(start, time, enable) <= middle and not rises:
+        raise measure.MeasureError("EN is low and does not rise")
+    if measure.crossings(time, enable, middle, "fall", after=start):
+        raise measure.MeasureError("EN falls after its last rise")
+    before = [edge for edge in edges if edge <= start]
+    edges = [edge for edge in edges if edge >= (before[-1] if before else start)]
+    reads = cycle_reads(time, edges, phi, sample, middle)
+    if len(reads) < 16:
+        raise measure.MeasureError(f"only {len(reads)} clock cycles with EN high")
+    return min(count_errors(reads, start_count) for start_count in range(8)), len(reads)
 
 
 def chopped(plot):
@@ -340,12 +374,25 @@ def chopped(plot):
     report("sequence_errors", errors)
     report("sequence_cycles", cycles)
 
+    # The CLK receiver's output edges into the sequencer's clock pins
+    receiver = plot["v(xchip.clk_seq)"]
+    running = (time >= CLOCK_WINDOW[0]) & (time <= CLOCK_WINDOW[1])
+    rises, falls = measure.transition_times(time, receiver, float(np.min(receiver[running])),
+                                            float(np.max(receiver[running])), *CLOCK_WINDOW)
+    report("clk_seq_rise_ns", 1e9 * max(rises))
+    report("clk_seq_fall_ns", 1e9 * max(falls))
+    report("clk_seq_transition_ns", 1e9 * max(rises + falls))
+
+    # Nets at the noise bench's state
+    for net, vector in POINT_NETS.items():
+        report(f"point_{net}_v", float(np.interp(POINT_AT, time, plot[vector])))
+
     off = mean(offset, OFF_WINDOW)
     report("offset_off_uv", 1e6 * off)
 
     # Settling, from the mean of each chopping period
     edges = whole_periods(time, phi, *SETTLE_WINDOW)
-    means = period_means(time, offset, edges)
+    means = chop.period_means(time, offset, edges)
     # The first periods carry the release of the preset, so the fit takes the last sixteen
     final, tau = settled_value(edges, means, skip=len(means) - 2 * FINAL_PERIODS)
     report("offset_chop_uv", 1e6 * final)
@@ -383,14 +430,14 @@ def chopped(plot):
     offsets = []
     for name, window in (("offset_020_uv", LOW_INPUT_WINDOW), ("offset_070_uv", HIGH_INPUT_WINDOW)):
         edges = whole_periods(time, phi, *window)
-        value, _ = settled_value(edges, period_means(time, out - inp, edges))
+        value, _ = settled_value(edges, chop.period_means(time, out - inp, edges))
         offsets.append(1e6 * value)
         report(name, offsets[-1])
     report("offset_range_uv", measure.worst_by_magnitude(offsets))
 
     # Offset read in TM 01
     edges = whole_periods(time, phi, *READ_WINDOW)
-    read = period_means(time, plot["v(test)"] - ref, edges)
+    read = chop.period_means(time, plot["v(test)"] - ref, edges)
     report("offset_read_chop_uv", 1e6 * settled_value(edges, read)[0])
     report("offset_read_chop_last_uv", 1e6 * read[-1])
     enable = plot["v(xchip.en_seq)"]
@@ -399,15 +446,55 @@ def chopped(plot):
     report("release_error_uv", 1e6 * (mean(offset, RELEASE_WINDOW) - off))
 
 
+# POWER-UP WITH CHOP HIGH
+POWER_READY = 10e-6               # VDD at its level
+
+
+def power_up():
+    plot = rawfile.read_one(run_folder() / "power_up.raw")
+    time, out, ref = plot["time"], plot["v(out)"], plot["v(ref)"]
+    phi, enable = plot["v(xchip.phi)"], plot["v(xchip.en_seq)"]
+    errors, cycles = free_sequence_errors(time, plot["v(clk)"], phi, plot["v(xchip.sample_seq)"], enable,
+                                          POWER_READY)
+    report("sequence_errors", errors)
+    report("sequence_cycles", cycles)
+    middle = float(np.max(enable)) / 2
+    rises = measure.crossings(time, enable, middle, "rise")
+    report("enable_us", 1e6 * (rises[-1] if rises else 0.0))
+
+    # The chopped offset, from the mean of each chopping period after the supply is up
+    edges = whole_periods(time, phi, POWER_READY, time[-1])
+    means = chop.period_means(time, (out - ref) / 8, edges)
+    final, tau = settled_value(edges, means, skip=len(means) - 2 * FINAL_PERIODS)
+    report("offset_uv", 1e6 * final)
+    report("null_tau_us", 1e6 * tau)
+    report("settle_us", 1e6 * settling_from_periods(edges, means, final, SETTLE_BAND, POWER_READY))
+
+
 # CHOPPED BENCHES
 def chop_bench():
-    plot = rawfile.read_one(run_folder() / "chop.raw")
+    plots = rawfile.read(run_folder() / "chop.raw")
+    if len(plots) != 4:
+        raise measure.MeasureError(f"expected the first run, two shots and the record, found {len(plots)} plots")
+    _, static, step, plot = plots
     time = plot["time"]
     start, stop = chop.last_periods(time, plot["v(phi)"])
     out, ref = plot["v(out)"], plot["v(ref)"]
     report("offset_uv", chop.input_offset_uv(time, out, ref, start, stop))
     report("ripple_mv", 1e3 * chop.peak_to_peak(time, out, start, stop))
     report("drift_uv", chop.drift_uv(time, out, ref, start, stop))
+
+    # Steady state, from the two shots
+    settling = chop.settling(chop.shot(static), chop.shot(step), plot)
+    report("shot_decay", settling.decay)
+    report("aux_gain", settling.aux_gain)
+    report("shot_tau_us", 1e6 * settling.tau)
+    report("record_drift_uv", 1e6 * settling.record_drift)
+    report("unsettled_uv", settling.unsettled_uv)
+    if settling.unsettled_uv > chop.UNSETTLED_LIMIT_UV:
+        raise measure.MeasureError(f"the record is not settled: its integrator drifts as "
+                                   f"{settling.unsettled_uv:.3g} uV of input offset would make it, "
+                                   f"against {chop.UNSETTLED_LIMIT_UV:g} uV")
 
     nullp, nulln = plot["v(nullp)"], plot["v(nulln)"]
     swing = chop.exact_mean(time, nullp - nulln, start, stop)
@@ -439,7 +526,7 @@ def null_loop():
 
 
 COMMANDS = {"top": top, "loop": loop, "loop_test": loop_test, "slew": slew, "noise": noise, "icmr": icmr,
-            "chop": chop_bench, "null_loop": null_loop}
+            "chop": chop_bench, "null_loop": null_loop, "power_up": power_up}
 
 
 def main(argv=None):

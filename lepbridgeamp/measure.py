@@ -40,6 +40,32 @@ def first_crossing(t, y, level, direction="either", after=None):
 
 
 # EDGES
+def transition_times(t, y, low, high, start=None, stop=None):
+    """10 to 90% rise times and 90 to 10% fall times of a logic signal between low and high.
+
+    Only edges that start and end between start and stop count.
+    """
+    if high <= low:
+        raise MeasureError("the high level must lie above the low level")
+    t, y = _arrays(t, y)
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    bottom, top = low + 0.1 * (high - low), low + 0.9 * (high - low)
+    times = {}
+    for direction, first, last in (("rise", bottom, top), ("fall", top, bottom)):
+        ends = crossings(t, y, last, direction, after=start)
+        found = []
+        for begin in crossings(t, y, first, direction, after=start):
+            end = next((at for at in ends if at >= begin), None)
+            if end is None or end > stop:
+                break
+            found.append(end - begin)
+        times[direction] = found
+    if not times["rise"] or not times["fall"]:
+        raise MeasureError("no whole rising and falling edge in the window")
+    return times["rise"], times["fall"]
+
+
 def slope_between_fractions(t, y, start, end, after=None, low=0.1, high=0.4):
     """Mean slope of the edge from start to end between two fractions of the step."""
     if start == end:

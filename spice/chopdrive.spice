@@ -1,4 +1,4 @@
-.subckt chopdrive VDD VSS PD VDDL CLEAR PHI SAMPLE_IN EN_IN PH1 PH1_B PH2 PH2_B SAMPLE SAMPLE_B EN EN_B
+.subckt chopdrive VDD VSS PD CLK VDDL CLK_SEQ CLEAR PHI SAMPLE_IN EN_IN PH1 PH1_B PH2 PH2_B SAMPLE SAMPLE_B EN EN_B
 
 * Every device is at least 0.25 um long, since logic pfets at 0.15 um leak up to 200 nA per um at ff 125 C
 
@@ -15,6 +15,20 @@ xvddl_decoupling VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF for t
 * until then, so the count and the two-flop entry always start from reset.
 xdetect_p vddl_low VDDL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong pull-up, long pull-down, for a threshold near half of VDD or above
 xdetect_n vddl_low VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CLOCK RECEIVER
+* A Schmitt trigger and a buffer on VDDL, so the sequencer's cells see edges of about 0.3 ns
+* whatever the pin's edge (up to 20 ns), within their Liberty limit of 1.5 ns. The hysteresis is
+* 0.43 to 0.61 V over the corners, with the thresholds 1.0 to 1.2 V and 0.45 to 0.73 V. Its
+* delay of about 3.5 ns moves every sequencer edge alike. With VDDL cut in TM 11 it draws nothing.
+xreceiver_p1 receiver_p CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked pair sets the thresholds
+xreceiver_p2 clk_sense CLK receiver_p VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreceiver_n2 clk_sense CLK receiver_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreceiver_n1 receiver_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreceiver_feedback_p receiver_p clk_sense VSS VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ hysteresis
+xreceiver_feedback_n receiver_n clk_sense VDDL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclk_seq_p CLK_SEQ clk_sense VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ six clock pins and their route
+xclk_seq_n CLK_SEQ clk_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RUN
 * run is high when PD is low and VDDL is up
@@ -158,6 +172,9 @@ xsample_b_n SAMPLE_B sample_pre VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.
 
 * WIRE LOADS
 * Estimated at 0.1 fF a micrometre of route until the block is drawn
+cwire_clk CLK VSS 3f
+cwire_clk_sense clk_sense VSS 2f
+cwire_clk_seq CLK_SEQ VSS 5f
 cwire_phi PHI VSS 5f
 cwire_clear CLEAR VSS 5f
 cwire_sample_in SAMPLE_IN VSS 5f

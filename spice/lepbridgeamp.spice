@@ -7,10 +7,11 @@ xtestmux VDD VSS TM1 TM0 INP REF INP_INT OUT IMON TEST PD PD_B BUF BUF_B MON tes
 
 * CHOPPED MODE
 * The sequencer's cells run from VDDL, which the chopper driver's header cuts in TM 11. The
-* driver's SEQ_CLEAR is PD held on until VDDL is back, so the sequencer starts from reset.
+* driver's SEQ_CLEAR is PD held on until VDDL is back, so the sequencer starts from reset, and
+* its CLK receiver gives the cells CLK_SEQ.
 xnuller VDD VSS INP_INT INN NULLP NULLN VBP PH1 PH1_B PH2 PH2_B SAMPLE SAMPLE_B EN EN_B nuller
-xchopdrive VDD VSS PD VDDL SEQ_CLEAR PHI SAMPLE_SEQ EN_SEQ PH1 PH1_B PH2 PH2_B SAMPLE SAMPLE_B EN EN_B chopdrive
-xsequencer VDDL VSS CLK CHOP SEQ_CLEAR MON PHI SAMPLE_SEQ EN_SEQ sequencer
+xchopdrive VDD VSS PD CLK VDDL CLK_SEQ SEQ_CLEAR PHI SAMPLE_SEQ EN_SEQ PH1 PH1_B PH2 PH2_B SAMPLE SAMPLE_B EN EN_B chopdrive
+xsequencer VDDL VSS CLK_SEQ CHOP SEQ_CLEAR MON PHI SAMPLE_SEQ EN_SEQ sequencer
 
 * ROUTE LOADS
 * Routes between the blocks at 0.1 fF a micrometre: FB from the ladder to INN 100 um and
@@ -21,11 +22,13 @@ cwire_out OUT VSS 65f
 cwire_ref REF VSS 15f
 
 * The nuller sits beside the OTA's pair, 50 um from INP_INT and INN, 100 um from NULLP and
-* NULLN. CLK and CHOP run 200 um from their pads to the sequencer.
+* NULLN. CLK runs 200 um from its pad to the chopper driver's receiver, CHOP as far to the
+* sequencer, and CLK_SEQ 30 um from the receiver to the cells.
 cwire_inp_int_nuller INP_INT VSS 5f
 cwire_inn_nuller INN VSS 5f
 cwire_nullp NULLP VSS 10f
 cwire_nulln NULLN VSS 10f
 cwire_clk CLK VSS 20f
 cwire_chop CHOP VSS 20f
+cwire_clk_seq CLK_SEQ VSS 3f
 .ends lepbridgeamp

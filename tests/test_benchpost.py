@@ -145,6 +145,44 @@ def test_sequence_errors_need_enough_cycles():
         benchpost.sequence_errors(time, clock, phi, sample, enable)
 
 
+def test_count_errors_against_a_count_from_each_start():
+    # PHI and SAMPLE of counts 3, 4, 5, 6 and 7
+    reads = [(False, False), (True, False), (True, True), (True, False), (True, False)]
+    assert benchpost.count_errors(reads, 3) == 0
+    # Counts 1, 2 and 3 would have PHI low, and 1 SAMPLE high
+    assert benchpost.count_errors(reads, 0) == 3
+
+
+def test_free_sequence_errors_find_the_count_of_a_sequencer_that_started_anywhere():
+    # EN is high from the start and the count was at 5 when the record began
+    time, clock, phi, sample, enable, _ = sequencer_waves(rise_cycle=-1, shift=6)
+    errors, cycles = benchpost.free_sequence_errors(time, clock, phi, sample, enable, after=0.5e-6)
+    assert errors == 0
+    assert cycles == 35
+
+
+def test_free_sequence_errors_count_a_late_sample():
+    time, clock, phi, sample, enable, _ = sequencer_waves(rise_cycle=-1, shift=6)
+    late = np.roll(sample, 50)
+    errors, _ = benchpost.free_sequence_errors(time, clock, phi, late, enable, after=0.5e-6)
+    # A start one count away fits the late SAMPLE and leaves PHI wrong in one cycle at each of
+    # its edges, nine of the 35 cycles, where the right start leaves 18
+    assert errors == 9
+
+
+def test_free_sequence_errors_start_at_the_last_rise_of_en():
+    time, clock, phi, sample, enable, _ = sequencer_waves(rise_cycle=3)
+    errors, cycles = benchpost.free_sequence_errors(time, clock, phi, sample, enable, after=0.0)
+    assert errors == 0
+    assert cycles == 36
+
+
+def test_free_sequence_errors_need_en_high():
+    time, clock, phi, sample, enable, _ = sequencer_waves()
+    with pytest.raises(measure.MeasureError, match="EN is low"):
+        benchpost.free_sequence_errors(time, clock, phi, sample, np.zeros_like(enable), after=0.0)
+
+
 def test_settling_from_periods_reads_the_last_period_outside_the_band():
     edges = [float(edge) for edge in np.arange(11) * 1e-6]
     means = [4e-3, 2e-3, 1e-3, 5e-4, 2e-4, 1.5e-4, 5e-5, 2e-5, 0.0, 0.0]

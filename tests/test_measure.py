@@ -205,3 +205,46 @@ def test_unequal_arrays_are_an_error():
         measure.crossings([0, 1, 2], [0, 1], 0.5)
     with pytest.raises(MeasureError):
         measure.crossings([0, 2, 1], [0, 1, 2], 0.5)
+
+
+# TRANSITIONS
+def trapezoid_clock(rise, fall, periods=3, period=100e-9, high=1.8):
+    """A clock with linear edges: rise and fall are 0 to 100% times."""
+    points = [(0.0, 0.0)]
+    for number in range(periods):
+        begin = number * period + 10e-9
+        points += [(begin, 0.0), (begin + rise, high), (begin + 50e-9, high), (begin + 50e-9 + fall, 0.0)]
+    points.append((periods * period, 0.0))
+    time, value = zip(*points)
+    fine = np.linspace(0, periods * period, 30001)
+    return fine, np.interp(fine, time, value)
+
+
+def test_transition_times_of_linear_edges():
+    time, clock = trapezoid_clock(rise=1e-9, fall=2.5e-9)
+    rises, falls = measure.transition_times(time, clock, 0.0, 1.8)
+    assert len(rises) == 3 and len(falls) == 3
+    # 10 to 90% of a linear edge is 0.8 of its whole time
+    assert max(rises) == pytest.approx(0.8e-9, rel=1e-3)
+    assert max(falls) == pytest.approx(2.0e-9, rel=1e-3)
+
+
+def test_transition_times_keep_rise_and_fall_apart_in_either_order():
+    time, clock = trapezoid_clock(rise=3e-9, fall=0.5e-9)
+    rises, falls = measure.transition_times(time, clock, 0.0, 1.8)
+    assert max(rises) == pytest.approx(2.4e-9, rel=1e-3)
+    assert max(falls) == pytest.approx(0.4e-9, rel=1e-3)
+
+
+def test_transition_times_count_only_edges_inside_the_window():
+    time, clock = trapezoid_clock(rise=1e-9, fall=1e-9)
+    rises, falls = measure.transition_times(time, clock, 0.0, 1.8, start=100e-9, stop=200e-9)
+    assert len(rises) == 1 and len(falls) == 1
+
+
+def test_transition_times_need_edges_and_levels():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError, match="no whole"):
+        measure.transition_times(time, np.zeros_like(time), 0.0, 1.8)
+    with pytest.raises(MeasureError, match="above"):
+        measure.transition_times(time, np.zeros_like(time), 1.8, 0.0)

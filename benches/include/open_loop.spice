@@ -12,9 +12,10 @@ xtestmux vdd 0 tm1 tm0 inp ref inp_int out imon test pd pd_b buf buf_b mon testm
 * The sequencer's outputs come from bench sources through 1 kOhm, so a bench can hold the
 * chopper in one phase. The driver closes the hold switch only for a moment after each
 * SAMPLE, so the bench drives the nuller's SAMPLE pins itself and keeps the hold closed.
-* The sequencer's cells would load VDDL and CLEAR; with the clock stopped they draw only leakage.
+* The sequencer's cells would load VDDL, CLEAR and CLK_SEQ; with the clock stopped they draw only
+* leakage. The CLK pin is held low.
 xnuller vdd 0 inp_int inn nullp nulln vbp ph1 ph1_b ph2 ph2_b hold hold_b en en_b nuller
-xchopdrive vdd 0 pd vddl clear phi sample_seq en_seq ph1 ph1_b ph2 ph2_b sample sample_b en en_b chopdrive
+xchopdrive vdd 0 pd clk_pin vddl clk_seq clear phi sample_seq en_seq ph1 ph1_b ph2 ph2_b sample sample_b en en_b chopdrive
 rphi phi_drive phi 1k
 rsample sample_drive sample_seq 1k
 ren en_drive en_seq 1k
@@ -25,6 +26,8 @@ csample sample 0 10f
 csample_b sample_b 0 10f
 cvddl_cells vddl 0 0.5p
 cclear clear 0 5f
+cclk_seq clk_seq 0 15f
+rclk_pin clk_pin 0 1k
 
 * ROUTE LOADS
 * As in the top cell, with the FB and INN share of the route on each side of the probe
