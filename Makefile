@@ -12,7 +12,7 @@ TABLES := build/gmid/nfet_01v8_tt.npz
 BLOCKS := ota ladder
 LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all packages gmid sizing sequencer typical layout pictures datasheet operating-point crossings ladder-choice floor check test signoff clean
+.PHONY: all packages gmid sizing sequencer typical layout pictures datasheet operating-point crossings ladder-choice floor clock-floor power-up noise-point check test signoff clean
 
 all: sizing typical
 
@@ -53,7 +53,7 @@ $(SEQUENCER): build/sequencer/sequencer.v lepbridgeamp/cellmap.py | packages
 typical: $(addprefix build/typical/,$(addsuffix .done,$(BENCHES)))
 	@$(PYTHON) -m lepbridgeamp.table $(addprefix build/typical/,$(BENCHES))
 
-build/typical/%.done: spice/*.spice benches/%.spice benches/include/*.spice lepbridgeamp/*.py signoff/lepbridgeamp.toml $(SEQUENCER)
+build/typical/%.done: spice/*.spice benches/%.spice benches/include/*.spice lepbridgeamp/*.py signoff/lepbridgeamp.toml $(SEQUENCER) $(LAYOUTS)
 	@mkdir -p build/typical
 	signoff sim signoff/lepbridgeamp.toml $* --corner tt --out build/typical/$*
 	@touch $@
@@ -76,21 +76,36 @@ datasheet:
 	$(PYTHON) -m lepbridgeamp.plots $(RUN)
 	$(PYTHON) -m lepbridgeamp.datasheet --write --values $(RUN)/values.csv
 
+# The noise bench's operating point against the top bench's at the same state, from a sign-off run
+noise-point:
+	$(PYTHON) -m lepbridgeamp.noise_point --run $(RUN)
+
 # RECORDED SWEEPS
 # Longer than CI wants; each writes its record in runs/
-crossings: layout
+crossings: layout sequencer
 	$(PYTHON) -m lepbridgeamp.crossings
 
-ladder-choice:
+ladder-choice: sequencer
 	$(PYTHON) -m lepbridgeamp.ladder_choice
 
-# Bench chop at tt at a tenth of its reltol, against its own, recorded in runs/chop-floor.md
+# Bench chop at tt and ss_hot at a tenth of its reltol and from the static preset over a long
+# record, against its own, recorded in runs/chop-floor.md
 floor: layout sequencer
 	$(PYTHON) -m lepbridgeamp.floor --samples 10
 
+# The top bench at tt at a tenth of its reltol through its slow-clock trains, recorded in
+# runs/clock-floor.md
+clock-floor: layout sequencer
+	$(PYTHON) -m lepbridgeamp.clock_floor
+
+# The whole circuit powering up with CHOP tied to VDD and CLK running, at every corner, recorded in
+# runs/power-up.md
+power-up: layout sequencer
+	$(PYTHON) -m lepbridgeamp.power_up
+
 # The model bench at three corners leaves the extracted netlists that the table reads
 OPERATING_CORNERS := tt ss_cold ff_hot
-operating-point: layout
+operating-point: layout sequencer
 	for corner in $(OPERATING_CORNERS); do \
 	  signoff sim signoff/lepbridgeamp.toml model --corner $$corner --out build/model/$$corner || exit 1; \
 	done
@@ -105,13 +120,22 @@ check: layout sequencer test signoff
 test: packages gmid
 	$(PYTHON) -m pytest -q tests
 
-signoff: packages sequencer
+# The analog configurations run beside the models configuration, whose chopped runs take most of
+# the time, and each log is printed whole once its run has ended
+signoff: packages sequencer $(LAYOUTS)
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-		status=$${PIPESTATUS[0]}; \
-		if [ $$status -ne 0 ]; then echo "signoff run $$config ended with status $$status"; exit $$status; fi; \
-	done
+		( signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \
+		  echo $$? > build/signoff-$$(basename $$config .toml).status ) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/signoff-$$name.log; \
+		status=$$(cat build/signoff-$$name.status); \
+		if [ "$$status" != 0 ]; then echo "signoff run $$config ended with status $$status"; failed=$${status:-1}; fi; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build
