@@ -34,29 +34,41 @@ shold_sample_b sample_b 0 hold_on 0 preset_switch
 * PRESET
 * The integrator starts where OUT - REF is nulled. The bench forces the integrator's outputs and
 * NULLP and NULLN through these switches, which open after 2 ns. Forcing the held levels alone
-* would leave the integrator off by the stage's current through the hold switch. The two pairs
-* have their own common-mode levels, which the shots below take from a first run.
+* would leave the integrator off by the stage's current through the hold switch. At 1 us the
+* switches close again for 0.3 ns to move both common modes to the integrator's over the first
+* period (below).
 vpreset_p preset_p 0 0
 vpreset_n preset_n 0 0
 vpreset_hold_p preset_hold_p 0 0
 vpreset_hold_n preset_hold_n 0 0
-vpreset_on preset_on 0 dc 0 pwl(0 1 2n 1 2.5n 0)
+vpreset_on preset_on 0 dc 0 pwl(0 1 2n 1 2.5n 0 1u 0 1.0001u 1 1.0003u 1 1.0004u 0)
 spreset_p preset_hold_p nullp preset_on 0 preset_switch
 spreset_n preset_hold_n nulln preset_on 0 preset_switch
 spreset_int_p preset_p xnuller.int_p preset_on 0 preset_switch
 spreset_int_n preset_n xnuller.int_n preset_on 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e14
 
+* STEPS OF THE STATE
+* Floating sources set the integrator's difference and the held difference for 0.3 ns at 5, 7 and
+* 9 us, while their common modes and every other state run on. The run pauses 1 ns before each
+* step, and the control block sets the sources.
+vstate_step state_top xnuller.int_n dc 0
+vhold_step hold_top nulln dc 0
+vstep step 0 pwl(0 0 5u 0 5.0001u 1 5.0003u 1 5.0004u 0 7u 0 7.0001u 1 7.0003u 1 7.0004u 0
++ 9u 0 9.0001u 1 9.0003u 1 9.0004u 0)
+sstate_step xnuller.int_p state_top step 0 preset_switch
+shold_step nullp hold_top step 0 preset_switch
+
 * ACCURACY
-* reltol 1e-4 moves the offset by about 1 uV against 1e-5 (make floor records it), and a
-* trtol well above the default lets the step grow between the switch edges. vntol 1e-5 saves
-* a tenth of the time and moved the offset by 0.002 uV on one sample at tt. Each operating point
-* fails its direct Newton iterations and converges by gmin stepping, so noopiter starts there
-* and saves a second a run.
-.options reltol=1e-4 vntol=1e-5 abstol=1e-12 trtol=40 noopiter klu
+* reltol 1e-4 moves the offset by a few microvolts against 1e-5, which make floor records. trtol
+* above 20 lets the step grow across the chopper's edges, and at 40 the offset of single samples
+* at tt moved by 6 and 16 uV against 20, while 10 and 20 agreed within 0.3 uV. vntol 1e-5 saves a
+* tenth of the time and moved the offset by 0.002 uV on one sample at tt. Each operating point
+* fails its direct Newton iterations and converges by gmin stepping, so noopiter starts there.
+.options reltol=1e-4 vntol=1e-5 abstol=1e-12 trtol=20 noopiter klu
 
 .control
-save v(vdd) v(inp) v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)
+save v(vdd) v(inp) v(out) v(ref) v(phi) v(step) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)
 
 * OPERATING POINTS
 * The chopper held in phase 1 (PHI low) and in phase 2, then EN low for the OTA's own offset
@@ -121,107 +133,91 @@ echo "phase1_offset_uv = $&phase1_uv"
 echo "phase2_offset_uv = $&phase2_uv"
 echo "unchopped_offset_uv = $&unchopped_uv"
 
-* COMMON MODE
-* In the chopped steady state the integrator's and the held levels' common mode lie up to 3 mV
-* from the held phases' mean, and through the aux pair's mismatch that moves the offset by tens of
-* microvolts for two or three periods. A first run of two periods from the static preset leaves
-* both common modes and the integrator's state at their chopped levels, within 0.1 mV, and the
-* shots and the record start from them. 2 us after the start is the phase of the start.
-tran 2n 2.3u 0 20n
-set first_run = $curplot
-meas tran lead_int_p find v(xnuller.int_p) at=2u
-meas tran lead_int_n find v(xnuller.int_n) at=2u
-meas tran lead_hold_p find v(nullp) at=2u
-meas tran lead_hold_n find v(nulln) at=2u
-set common = "($&lead_int_p + $&lead_int_n) / 2"
-set hold_common = "($&lead_hold_p + $&lead_hold_n) / 2"
-set lead = "$&lead_int_p - $&lead_int_n"
-
 * SHOOTING
-* The nulling loop relaxes towards the periodic steady state with a time constant of 4 to 6 us.
-* Each shot runs two whole periods from a preset d of the integrator's differential state and
-* takes its drift D(d), the mean over the second period less that over the first. D is a line in
-* d, and its zero is the preset of the steady state. The first shot starts where the first run
-* ended and the second 1 mV above it. PHI rises at 220 ns and every microsecond after.
-let shot_p = $common + ($lead) / 2
-let shot_n = $common - ($lead) / 2
-let shot_hold_p = $hold_common + ($lead) / 2
-let shot_hold_n = $hold_common - ($lead) / 2
-alter vpreset_p dc = $&shot_p
-alter vpreset_n dc = $&shot_n
-alter vpreset_hold_p dc = $&shot_hold_p
-alter vpreset_hold_n dc = $&shot_hold_n
-tran 2n 2.3u 0 20n
-set static_shot = $curplot
+* The static preset lies near, not at, the periodic steady state, and the nulling loop relaxes
+* from it with a time constant of 4 to 6 us. One run goes through the shots and the record, so
+* that the common modes of the integrator and the hold keep their chopped levels. These lie up to
+* 10 mV from the held phases' mean at ss_hot, every millivolt of the hold's moves the offset by
+* about 30 uV, and they ring for several periods. At 1 us both are set to the integrator's mean
+* over the first period, and by 5 us they lie within about 0.03 mV of their chopped levels.
+* Each shot takes two whole periods from a state d of the integrator's difference and gives its
+* drift D(d), the mean of d over the second period less that over the first. D is a line in d,
+* and its zero is the state of the periodic steady state. The first shot starts at 5 us from the
+* state that the run has reached. The second starts at 7 us where the first shot's drift points
+* with the loop's decay of 0.82 a period, so that D falls by 0.18 of the distance a period, and
+* at least 0.2 mV of state away, 25 uV at the input, so that the shots' difference stands well
+* above the bench's numerical floor. The record starts at 9 us from the zero of the line, with a
+* step as small. The run pauses 1 ns before each step and sets d and the held difference there,
+* so every shot and the record start alike, and each shot's second period ends 1 ns short.
+stop when time > 0.999u
+tran 2n 17.1u 0 20n
 let state = v(xnuller.int_p) - v(xnuller.int_n)
-meas tran static_first avg state from=0.22u to=1.22u
-meas tran static_second avg state from=1.22u to=2.22u
-set static_first = "$&static_first"
-set static_second = "$&static_second"
+let held = v(nullp) - v(nulln)
+let common = (v(xnuller.int_p) + v(xnuller.int_n)) / 2
+meas tran first_common avg common from=0 to=0.999u
+let last = length(time) - 1
+let common_p = first_common + state[last] / 2
+let common_n = first_common - state[last] / 2
+let common_hold_p = first_common + held[last] / 2
+let common_hold_n = first_common - held[last] / 2
+alter vpreset_p dc = $&common_p
+alter vpreset_n dc = $&common_n
+alter vpreset_hold_p dc = $&common_hold_p
+alter vpreset_hold_n dc = $&common_hold_n
+delete all
+stop when time > 4.999u
+resume
+let state = v(xnuller.int_p) - v(xnuller.int_n)
+let held = v(nullp) - v(nulln)
+let last = length(time) - 1
+let first_start = state[last]
+let first_held = held[last]
+set first_start = "$&first_start"
+alter vstate_step dc = $&first_start
+alter vhold_step dc = $&first_held
+delete all
+stop when time > 6.999u
+resume
+let state = v(xnuller.int_p) - v(xnuller.int_n)
+let held = v(nullp) - v(nulln)
+meas tran first_a avg state from=5u to=6u
+meas tran first_b avg state from=6u to=6.999u
+let first_drift = first_b - first_a
+set first_drift = "$&first_drift"
+let move = first_drift / 0.18
+if abs(move) < 200e-6
+  let move = 200e-6
+end
+let last = length(time) - 1
+let step_start = $first_start + move
+let step_held = step_start + held[last] - state[last]
+set step_start = "$&step_start"
+alter vstate_step dc = $&step_start
+alter vhold_step dc = $&step_held
+delete all
+stop when time > 8.999u
+resume
 
-let shot_p = $common + ($lead + 1e-3) / 2
-let shot_n = $common - ($lead + 1e-3) / 2
-let shot_hold_p = $hold_common + ($lead + 1e-3) / 2
-let shot_hold_n = $hold_common - ($lead + 1e-3) / 2
-alter vpreset_p dc = $&shot_p
-alter vpreset_n dc = $&shot_n
-alter vpreset_hold_p dc = $&shot_hold_p
-alter vpreset_hold_n dc = $&shot_hold_n
-tran 2n 2.3u 0 20n
-set step_shot = $curplot
 let state = v(xnuller.int_p) - v(xnuller.int_n)
-meas tran step_first avg state from=0.22u to=1.22u
-meas tran step_second avg state from=1.22u to=2.22u
-let drift_slope = (step_second - step_first - ($static_second - $static_first)) / 1e-3
-let settled = $lead - ($static_second - $static_first) / drift_slope
-let decay = (step_second - ($static_second)) / (step_first - ($static_first))
-let settled_p = $common + settled / 2
-let settled_n = $common - settled / 2
-let settled_hold_p = $hold_common + settled / 2
-let settled_hold_n = $hold_common - settled / 2
-alter vpreset_p dc = $&settled_p
-alter vpreset_n dc = $&settled_n
-alter vpreset_hold_p dc = $&settled_hold_p
-alter vpreset_hold_n dc = $&settled_hold_n
+let held = v(nullp) - v(nulln)
+meas tran second_a avg state from=7u to=8u
+meas tran second_b avg state from=8u to=8.999u
+let second_drift = second_b - second_a
+let slope = (second_drift - ($first_drift)) / ($step_start - ($first_start))
+let settled = $first_start - ($first_drift) / slope
+let last = length(time) - 1
+let settled_held = settled + held[last] - state[last]
+alter vstate_step dc = $&settled
+alter vhold_step dc = $&settled_held
 let preset_move_uv = 1e6 * (settled - op4.target) * op4.slope
 echo "preset_move_uv = $&preset_move_uv"
-set decay = "$&decay"
-set settled = "$&settled"
 
 * CHOPPED RECORD
-* Eight whole periods from the preset of the steady state. The shots give the loop's decay a
-* period, and the post script fails a record whose drift over its periods is more than 1 uV of
-* input offset would make. Where the drift is half that, a Newton step with that decay gives the
-* preset of a second record.
-tran 2n 8.3u 0 20n
-set record = $curplot
-let state = v(xnuller.int_p) - v(xnuller.int_n)
-meas tran record_first avg state from=0.22u to=1.22u
-meas tran record_last avg state from=7.22u to=8.22u
-let record_drift = record_last - record_first
-let unsettled = abs(record_drift * op4.slope / (7 * (1 - $decay)))
-if unsettled > 0.5e-6
-  let settled = $settled + record_drift / (1 - $decay ^ 7)
-  let settled_p = $common + settled / 2
-  let settled_n = $common - settled / 2
-  let settled_hold_p = $hold_common + settled / 2
-  let settled_hold_n = $hold_common - settled / 2
-  alter vpreset_p dc = $&settled_p
-  alter vpreset_n dc = $&settled_n
-  alter vpreset_hold_p dc = $&settled_hold_p
-  alter vpreset_hold_n dc = $&settled_hold_n
-  tran 2n 8.3u 0 20n
-  set record = $curplot
-end
-
-setplot $first_run
-write chop.raw v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n)
-set appendwrite
-setplot $static_shot
-write chop.raw v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n)
-setplot $step_shot
-write chop.raw v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n)
-setplot $record
-write chop.raw v(out) v(ref) v(phi) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)
+* Eight whole periods from 9 us. The post script fails a record whose drift over its eight periods
+* is more than 1 uV of input offset would make.
+delete all
+stop when time > 17.01u
+resume
+write chop.raw v(out) v(ref) v(phi) v(step) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)
 .endc
 .end

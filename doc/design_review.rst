@@ -378,3 +378,53 @@ The built chopped mode departs from the plan in these points, each for the reaso
   null_loop_crossover_low and null_loop_crossover_high bound it at 10 and 100 kHz.
 - Bench chop runs at reltol 1e-4 instead of 1e-5, to keep CI's time down, and make floor
   records the change at 1e-5.
+
+Findings of the review of the chopped mode and of the plan for its drawing and model
+-----------------------------------------------------------------------------------
+
+A review of the built chopped mode read its netlists, benches, configurations, pending list and
+failure notes, ran CI in a clean clone and ran whole-circuit benches beyond the specification
+(findings 43 to 48). A reading of the plan for the chopped mode's drawing and model gave
+findings 36 to 42. Findings 38 to 42 concern the drawing of the nuller and the chopper driver and
+the chopped mode's model, which are the work after the rest of the chip is drawn; they are not
+covered yet, and the nuller and the chopper driver stand in signoff/pending under
+undrawn_blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - Bench chop started the integrator at the static null of the held phases and averaged
+       8 to 16 us, while the nulling loop relaxes with a time constant of 4.3 us (tt) to
+       5.8 us (ss_hot), so the window read 0.92 to 0.85 of the settled offset.
+     - serious
+     - Bench chop shoots to the periodic steady state on the integrator's differential state in
+       one run: two shots of two periods give the drift of the state at two states, and the
+       record of eight periods starts from the zero of the line through them. The common
+       modes of the integrator and the hold, which no preset sets, are moved to their chopped
+       level at 1 us. The post script fails a record whose drift is more than 1 uV of input
+       offset would make.
+     - Row offset_chopped (30 samples at every corner); runs/chop-floor.md, where make floor
+       compares the shot figure with a tenth of the reltol and with a record of 46 us from the
+       static preset, on ten samples at tt and at ss_hot.
+   * - 37
+     - CI took 181.8 CPU-minutes before any of the next work, and the drawn blocks will enter
+       every chopped run.
+     - serious
+     - The analog configurations run beside the models configuration. The cost of extracted
+       nodes was measured on the top bench at ff_cold, and CI's budget is written line by line
+       in doc/failures.md.
+     - The clean-clone CI run in doc/failures.md (section CI's cost, line by line), which
+       states where the budget is missed.
+   * - 38 to 42
+     - The chopped mode's model, the ripple's window term, the residual-offset terms and the
+       cascode case on the extracted nuller.
+     - serious and minor
+     - Planned in the chopped mode's drawing and model.
+     - Not covered yet.

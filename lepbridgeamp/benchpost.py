@@ -473,19 +473,22 @@ def power_up():
 
 # CHOPPED BENCHES
 def chop_bench():
-    plots = rawfile.read(run_folder() / "chop.raw")
-    if len(plots) != 4:
-        raise measure.MeasureError(f"expected the first run, two shots and the record, found {len(plots)} plots")
-    _, static, step, plot = plots
+    plot = rawfile.read_one(run_folder() / "chop.raw")
     time = plot["time"]
-    start, stop = chop.last_periods(time, plot["v(phi)"])
+    # The bench sets the state at the start of each shot and of the record
+    starts = [round(at, 9) for at in chop.step_times(time, plot["v(step)"])]
+    if len(starts) != 3:
+        raise measure.MeasureError(f"expected three steps of the state, found {len(starts)}")
+    period = float(np.mean(np.diff(chop.rising_edges(time, plot["v(phi)"]))))
+    start, stop = starts[-1], starts[-1] + chop.PERIODS * period
     out, ref = plot["v(out)"], plot["v(ref)"]
     report("offset_uv", chop.input_offset_uv(time, out, ref, start, stop))
     report("ripple_mv", 1e3 * chop.peak_to_peak(time, out, start, stop))
     report("drift_uv", chop.drift_uv(time, out, ref, start, stop))
 
     # Steady state, from the two shots
-    settling = chop.settling(chop.shot(static), chop.shot(step), plot)
+    settling = chop.settling(chop.shot(plot, starts[0], period), chop.shot(plot, starts[1], period),
+                             plot, start, period)
     report("shot_decay", settling.decay)
     report("aux_gain", settling.aux_gain)
     report("shot_tau_us", 1e6 * settling.tau)

@@ -88,9 +88,9 @@ def integrator_state(plot):
 
 @dataclass
 class Shot:
-    preset: float                # integrator state at the start of the shot
+    preset: float                # integrator state set at the start of the shot
     first: float                 # its mean over the first whole period
-    second: float                # and over the second
+    second: float                # and over the second, which ends 1 ns short before the next step
     offset: float                # input offset over the first whole period, in volts
 
     @property
@@ -98,16 +98,28 @@ class Shot:
         return self.second - self.first
 
 
-def shot(plot, gain=GAIN):
-    """The integrator's state over the first two whole periods of a shot from a preset."""
+SET_TIME = 0.2e-9                # into the 0.3 ns in which the bench sets the state
+SHORT_END = 1e-9                 # the run pauses this long before each step
+
+
+def step_times(time, step):
+    """Times at which a step pulse of the bench rises through half its height."""
+    step = np.asarray(step, dtype=float)
+    if float(np.max(step)) <= 0.5:
+        return []
+    return measure.crossings(time, step, 0.5, "rise")
+
+
+def shot(plot, start, period, gain=GAIN):
+    """The integrator's state over the two whole periods of a shot that starts at start."""
     time = plot["time"]
-    edges = rising_edges(time, plot["v(phi)"])
-    if len(edges) < 3:
-        raise measure.MeasureError(f"a shot holds {max(len(edges) - 1, 0)} whole periods, 2 are needed")
+    if start + 2 * period - SHORT_END > time[-1]:
+        raise measure.MeasureError(f"the record ends before the shot from {start:g} s")
     state = integrator_state(plot)
-    first, second = period_means(time, state, edges[:3])
-    offset = 1e-6 * input_offset_uv(time, plot["v(out)"], plot["v(ref)"], edges[0], edges[1], gain)
-    return Shot(float(state[0]), first, second, offset)
+    first = exact_mean(time, state, start, start + period)
+    second = exact_mean(time, state, start + period, start + 2 * period - SHORT_END)
+    offset = 1e-6 * input_offset_uv(time, plot["v(out)"], plot["v(ref)"], start, start + period, gain)
+    return Shot(float(np.interp(start + SET_TIME, time, state)), first, second, offset)
 
 
 @dataclass
@@ -119,14 +131,14 @@ class Settling:
     unsettled_uv: float          # input offset that would integrate to that drift
 
 
-def settling(static, step, record):
-    """How far the record lies from the periodic steady state, from the two shots and the record.
+def settling(static, step, plot, start, period):
+    """How far the record from start lies from the periodic steady state, from the two shots.
 
     The shots differ only in their distance from the steady state, so the ratio of their
     differences over the second and the first period is the loop's decay a period, and the ratio
     of their input offsets and states is the input offset a volt of state. A volt of input offset
-    then moves the state by (1 - decay) / aux_gain a period, and the record's drift over its last
-    eight periods, divided by that, is the input offset left unsettled.
+    then moves the state by (1 - decay) / aux_gain a period, and the record's drift over its eight
+    periods, divided by that, is the input offset left unsettled.
     """
     if step.first == static.first:
         raise measure.MeasureError("the two shots start from the same state")
@@ -137,14 +149,13 @@ def settling(static, step, record):
     aux_gain = (step.offset - static.offset) / (step.first - static.first)
     if aux_gain == 0:
         raise measure.MeasureError("the integrator's state does not move the input offset")
-    time = record["time"]
-    edges = rising_edges(time, record["v(phi)"])[-PERIODS - 1:]
-    if len(edges) < PERIODS + 1:
-        raise measure.MeasureError(f"the record holds {max(len(edges) - 1, 0)} whole periods, {PERIODS} are needed")
-    period = float(np.mean(np.diff(edges)))
-    means = period_means(time, integrator_state(record), edges)
-    drift = means[-1] - means[0]
-    per_volt = (1 - decay) / abs(aux_gain) * (len(means) - 1)
+    time = plot["time"]
+    if start + PERIODS * period > time[-1] + 1e-12:
+        raise measure.MeasureError(f"the record from {start:g} s holds fewer than {PERIODS} periods")
+    state = integrator_state(plot)
+    drift = (exact_mean(time, state, start + (PERIODS - 1) * period, start + PERIODS * period)
+             - exact_mean(time, state, start, start + period))
+    per_volt = (1 - decay) / abs(aux_gain) * (PERIODS - 1)
     return Settling(decay, aux_gain, -period / math.log(decay), drift, 1e6 * abs(drift) / per_volt)
 
 

@@ -58,31 +58,43 @@ def chop_columns(time, phi, out, ref):
             "i(vsupply_chopdrive)": np.full_like(time, 1.5e-6)}
 
 
-def relaxing_columns(preset, settled=-20e-3, tau=4.3e-6, aux_gain=0.12, offset_uv=5.0, periods=2,
-                     points_per_period=400):
-    """A shot or record of a first-order nulling loop, from an integrator state preset at time 0.
+def stepped_run(states, starts=(3e-6, 5e-6, 7e-6), settled=-20e-3, tau=4.3e-6, aux_gain=0.12, offset_uv=5.0,
+                end=15.01e-6, points_per_period=400):
+    """One run of bench chop: a first-order nulling loop whose state the bench sets at each start.
 
-    PHI rises at 0.5 us and every microsecond after. The state relaxes to settled with tau, and
-    the input offset is offset_uv plus aux_gain times the state's distance from settled.
+    PHI rises at 0.22 us and every microsecond after. From each start the state relaxes from the
+    state set there towards settled with tau, and the input offset is offset_uv plus aux_gain
+    times the state's distance from settled. The steps are 0.3 ns pulses.
     """
-    time = np.linspace(0, (periods + 0.8) * PERIOD, int((periods + 0.8) * points_per_period) + 1)
-    phi = np.where((time / PERIOD) % 1 < 0.5, 0.0, 1.8)
-    state = settled + (preset - settled) * np.exp(-time / tau)
+    grid = np.linspace(0, end, int(end / PERIOD * points_per_period) + 1)
+    # A point just before each start keeps the state there from the run before it
+    pulses = [start + offset for start in starts for offset in (-1e-13, 0, 0.1e-9, 0.3e-9, 0.4e-9)]
+    time = np.unique(np.concatenate((grid, pulses)))
+    state = np.full_like(time, states[0])
+    for start, preset in zip(starts, states):
+        later = time >= start
+        state[later] = settled + (preset - settled) * np.exp(-(time[later] - start) / tau)
+    phi = np.where(((time - 0.22e-6) / PERIOD) % 1 < 0.5, 1.8, 0.0)
+    phi[time < 0.22e-6] = 0.0
     ref = np.full_like(time, 0.6)
     out = ref + 8 * (offset_uv * 1e-6 + aux_gain * (state - settled))
     columns = chop_columns(time, phi, out, ref)
     columns["v(xnuller.int_p)"] = 0.8 + state / 2
     columns["v(xnuller.int_n)"] = 0.8 - state / 2
+
+    def pulse_train(points):
+        train = np.zeros_like(time)
+        for start in points:
+            train[(time >= start + 0.1e-9) & (time <= start + 0.3e-9)] = 1.0
+        return train
+
+    columns["v(step)"] = pulse_train(starts)
     return columns
 
 
-# PHI steps between two samples, so its edges are read half a sample early
-FIRST_EDGE = 0.5e-6 - PERIOD / 800
-
-
-def period_mean_of_relaxation(preset, settled, tau, start):
-    """Exact mean of settled + (preset - settled) exp(-t / tau) over one period from start."""
-    return settled + (preset - settled) * tau / PERIOD * (np.exp(-start / tau) - np.exp(-(start + PERIOD) / tau))
+def period_mean_of_relaxation(preset, settled, tau, start, length=PERIOD):
+    """Exact mean of settled + (preset - settled) exp(-t / tau) over length from start."""
+    return settled + (preset - settled) * tau / length * (np.exp(-start / tau) - np.exp(-(start + length) / tau))
 
 
 def as_plot(columns):
@@ -189,30 +201,32 @@ def test_a_gain_of_zero_is_an_error():
 
 
 # STEADY STATE
-def test_shot_takes_the_means_of_its_first_two_periods():
-    shot = chop.shot(as_plot(relaxing_columns(-21e-3)))
-    assert shot.preset == pytest.approx(-21e-3, rel=1e-12)
-    assert shot.first == pytest.approx(period_mean_of_relaxation(-21e-3, -20e-3, 4.3e-6, FIRST_EDGE), abs=1e-9)
-    assert shot.second == pytest.approx(period_mean_of_relaxation(-21e-3, -20e-3, 4.3e-6, FIRST_EDGE + PERIOD), abs=1e-9)
-    assert shot.drift == pytest.approx(shot.second - shot.first, rel=1e-12)
+SHOTS = (-20.1e-3, -19.6e-3, -20e-3)     # the first shot, the second 0.5 mV higher, the record at the steady state
+
+
+def test_shot_takes_two_periods_from_its_start():
+    plot = as_plot(stepped_run(SHOTS))
+    shot = chop.shot(plot, 5e-6, PERIOD)
+    assert shot.preset == pytest.approx(-19.6e-3, rel=1e-6)
+    assert shot.first == pytest.approx(period_mean_of_relaxation(-19.6e-3, -20e-3, 4.3e-6, 0), abs=1e-9)
+    assert shot.second == pytest.approx(period_mean_of_relaxation(-19.6e-3, -20e-3, 4.3e-6, PERIOD, PERIOD - 1e-9),
+                                        abs=2e-8)
     # The input offset is 5 uV plus 0.12 of the state's distance from its steady state
-    distance = period_mean_of_relaxation(-21e-3, -20e-3, 4.3e-6, FIRST_EDGE) + 20e-3
+    distance = period_mean_of_relaxation(-19.6e-3, -20e-3, 4.3e-6, 0) + 20e-3
     assert shot.offset == pytest.approx(5e-6 + 0.12 * distance, rel=1e-6)
 
 
-def test_a_shot_of_one_period_fails():
-    columns = relaxing_columns(-21e-3, periods=1)
-    with pytest.raises(MeasureError, match="1 whole periods, 2 are needed"):
-        chop.shot(as_plot(columns))
+def test_a_shot_beyond_the_record_fails():
+    with pytest.raises(MeasureError, match="ends before the shot"):
+        chop.shot(as_plot(stepped_run(SHOTS, starts=(3e-6, 5e-6, 5.5e-6), end=6e-6)), 5e-6, PERIOD)
 
 
 def test_settling_gives_the_decay_and_time_constant_of_a_first_order_loop():
-    static = chop.shot(as_plot(relaxing_columns(-20.1e-3)))
-    step = chop.shot(as_plot(relaxing_columns(-19.1e-3)))
-    record = as_plot(relaxing_columns(-20e-3, periods=8))
-    settling = chop.settling(static, step, record)
-    assert settling.decay == pytest.approx(np.exp(-1 / 4.3), rel=1e-6)
-    assert settling.tau == pytest.approx(4.3e-6, rel=1e-5)
+    plot = as_plot(stepped_run(SHOTS))
+    settling = chop.settling(chop.shot(plot, 3e-6, PERIOD), chop.shot(plot, 5e-6, PERIOD), plot, 7e-6, PERIOD)
+    # The second period ends 1 ns short in both shots, which moves the decay by under 1e-3
+    assert settling.decay == pytest.approx(np.exp(-1 / 4.3), rel=1e-3)
+    assert settling.tau == pytest.approx(4.3e-6, rel=5e-3)
     assert settling.aux_gain == pytest.approx(0.12, rel=1e-6)
     assert settling.record_drift == pytest.approx(0.0, abs=1e-15)
     assert settling.unsettled_uv == pytest.approx(0.0, abs=1e-9)
@@ -221,26 +235,22 @@ def test_settling_gives_the_decay_and_time_constant_of_a_first_order_loop():
 def test_unsettled_offset_of_a_record_that_starts_away_from_the_steady_state():
     # The record starts 20 uV of state away, 2.4 uV at the input. Its drift from the first to the
     # eighth period, divided by 7 (1 - decay) / aux_gain, is the unsettled input offset.
-    static = chop.shot(as_plot(relaxing_columns(-20.1e-3)))
-    step = chop.shot(as_plot(relaxing_columns(-19.1e-3)))
-    record = as_plot(relaxing_columns(-20e-3 + 20e-6, periods=8))
-    settling = chop.settling(static, step, record)
-    drift = (period_mean_of_relaxation(20e-6, 0, 4.3e-6, FIRST_EDGE + 7 * PERIOD)
-             - period_mean_of_relaxation(20e-6, 0, 4.3e-6, FIRST_EDGE))
-    decay = np.exp(-1 / 4.3)
+    plot = as_plot(stepped_run((-20.1e-3, -19.6e-3, -20e-3 + 20e-6)))
+    settling = chop.settling(chop.shot(plot, 3e-6, PERIOD), chop.shot(plot, 5e-6, PERIOD), plot, 7e-6, PERIOD)
+    drift = (period_mean_of_relaxation(20e-6, 0, 4.3e-6, 7 * PERIOD)
+             - period_mean_of_relaxation(20e-6, 0, 4.3e-6, 0))
     assert settling.record_drift == pytest.approx(drift, rel=1e-4)
     assert drift < 0
-    assert settling.unsettled_uv == pytest.approx(1e6 * abs(drift) * 0.12 / (7 * (1 - decay)), rel=1e-4)
+    assert settling.unsettled_uv == pytest.approx(1e6 * abs(drift) * 0.12 / (7 * (1 - settling.decay)), rel=1e-6)
     assert 1.0 < settling.unsettled_uv < 2.4
 
 
 def test_unsettled_offset_is_a_magnitude_for_either_sign_of_gain_and_drift():
     results = []
     for aux_gain, start in ((0.12, 20e-6), (-0.12, 20e-6), (0.12, -20e-6)):
-        static = chop.shot(as_plot(relaxing_columns(-20.1e-3, aux_gain=aux_gain)))
-        step = chop.shot(as_plot(relaxing_columns(-19.1e-3, aux_gain=aux_gain)))
-        record = as_plot(relaxing_columns(-20e-3 + start, aux_gain=aux_gain, periods=8))
-        results.append(chop.settling(static, step, record))
+        plot = as_plot(stepped_run((-20.1e-3, -19.6e-3, -20e-3 + start), aux_gain=aux_gain))
+        results.append(chop.settling(chop.shot(plot, 3e-6, PERIOD), chop.shot(plot, 5e-6, PERIOD), plot,
+                                     7e-6, PERIOD))
     assert results[1].aux_gain == pytest.approx(-0.12, rel=1e-6)
     assert results[2].record_drift == pytest.approx(-results[0].record_drift, rel=1e-9)
     for settling in results[1:]:
@@ -248,52 +258,50 @@ def test_unsettled_offset_is_a_magnitude_for_either_sign_of_gain_and_drift():
 
 
 def test_settling_needs_two_different_shots():
-    static = chop.shot(as_plot(relaxing_columns(-20.1e-3)))
-    record = as_plot(relaxing_columns(-20e-3, periods=8))
+    plot = as_plot(stepped_run(SHOTS))
+    shot = chop.shot(plot, 3e-6, PERIOD)
     with pytest.raises(MeasureError, match="same state"):
-        chop.settling(static, static, record)
+        chop.settling(shot, shot, plot, 7e-6, PERIOD)
 
 
 def test_settling_fails_on_a_loop_that_does_not_settle():
     # A negative time constant: the state runs away from the steady state
-    static = chop.shot(as_plot(relaxing_columns(-20.1e-3, tau=-4.3e-6)))
-    step = chop.shot(as_plot(relaxing_columns(-19.1e-3, tau=-4.3e-6)))
-    record = as_plot(relaxing_columns(-20e-3, periods=8))
+    plot = as_plot(stepped_run(SHOTS, tau=-4.3e-6))
     with pytest.raises(MeasureError, match="not settling"):
-        chop.settling(static, step, record)
+        chop.settling(chop.shot(plot, 3e-6, PERIOD), chop.shot(plot, 5e-6, PERIOD), plot, 7e-6, PERIOD)
 
 
 def test_settling_needs_eight_periods_of_record():
-    static = chop.shot(as_plot(relaxing_columns(-20.1e-3)))
-    step = chop.shot(as_plot(relaxing_columns(-19.1e-3)))
-    with pytest.raises(MeasureError, match="7 whole periods, 8 are needed"):
-        chop.settling(static, step, as_plot(relaxing_columns(-20e-3, periods=7)))
+    plot = as_plot(stepped_run(SHOTS, end=14.5e-6))
+    with pytest.raises(MeasureError, match="fewer than 8 periods"):
+        chop.settling(chop.shot(plot, 3e-6, PERIOD), chop.shot(plot, 5e-6, PERIOD), plot, 7e-6, PERIOD)
+
+
+def test_step_times_find_each_pulse():
+    columns = stepped_run(SHOTS)
+    times = chop.step_times(columns["time"], columns["v(step)"])
+    assert times == pytest.approx([3.0001e-6, 5.0001e-6, 7.0001e-6], abs=0.1e-9)
+    assert chop.step_times(columns["time"], np.zeros_like(columns["time"])) == []
 
 
 # CHOP BENCH
-def chop_plots(record):
-    """The first run and two shots of a loop that settles to a state of -20 mV, then the record."""
-    return [relaxing_columns(-20.3e-3), relaxing_columns(-20.1e-3), relaxing_columns(-19.1e-3), record]
-
-
-def test_chop_reads_offset_ripple_and_the_nuller(tmp_path, monkeypatch, capsys):
-    time, phi, out, ref = chopped_record(-12.0, 0.8)
-    write_plots(tmp_path / "chop.raw", chop_plots(chop_columns(time, phi, out, ref)))
+def test_chop_reads_offset_ripple_settling_and_the_nuller(tmp_path, monkeypatch, capsys):
+    columns = stepped_run(SHOTS, offset_uv=-12.0)
+    write_raw(tmp_path / "chop.raw", "Transient Analysis", columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     benchpost.chop_bench()
     values = figures(capsys.readouterr().out)
     assert values["offset_uv"] == pytest.approx(-12.0, abs=1e-4)
-    assert values["ripple_mv"] == pytest.approx(0.8, rel=1e-6)
+    assert values["ripple_mv"] == pytest.approx(0.0, abs=1e-6)
     assert values["drift_uv"] == pytest.approx(0.0, abs=1e-4)
-    assert values["shot_decay"] == pytest.approx(np.exp(-1 / 4.3), rel=1e-5)
-    assert values["shot_tau_us"] == pytest.approx(4.3, rel=1e-4)
+    assert values["shot_decay"] == pytest.approx(np.exp(-1 / 4.3), rel=1e-3)
+    assert values["shot_tau_us"] == pytest.approx(4.3, rel=5e-3)
     assert values["aux_gain"] == pytest.approx(0.12, rel=1e-5)
     assert values["record_drift_uv"] == pytest.approx(0.0, abs=1e-9)
     assert values["unsettled_uv"] == pytest.approx(0.0, abs=1e-9)
     assert values["null_swing_mv"] == pytest.approx(2.5, rel=1e-6)
-    assert values["null_moved_uv"] == pytest.approx(0.0, abs=1e-6)
-    assert values["integrator_diff_mv"] == pytest.approx(2.0, rel=1e-6)
-    assert values["integrator_level_v"] == pytest.approx(0.7, rel=1e-9)
+    assert values["integrator_diff_mv"] == pytest.approx(-20.0, rel=1e-6)
+    assert values["integrator_level_v"] == pytest.approx(0.8, rel=1e-9)
     assert values["nuller_ua"] == pytest.approx(5.0, rel=1e-9)
     assert values["chopdrive_ua"] == pytest.approx(1.5, rel=1e-9)
     assert values["supply_ua"] == pytest.approx(150.0, rel=1e-9)
@@ -301,39 +309,31 @@ def test_chop_reads_offset_ripple_and_the_nuller(tmp_path, monkeypatch, capsys):
 
 def test_chop_fails_on_a_record_that_is_not_settled(tmp_path, monkeypatch):
     # 100 uV of state from the steady state, 12 uV at the input, drifts as about 6 uV would
-    write_plots(tmp_path / "chop.raw", chop_plots(relaxing_columns(-20e-3 + 100e-6, periods=8)))
+    write_raw(tmp_path / "chop.raw", "Transient Analysis", stepped_run((-20.1e-3, -19.6e-3, -20e-3 + 100e-6)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="not settled"):
         benchpost.chop_bench()
 
 
-def test_chop_needs_the_first_run_two_shots_and_the_record(tmp_path, monkeypatch):
-    time, phi, out, ref = chopped_record(-12.0, 0.8)
-    write_raw(tmp_path / "chop.raw", "Transient Analysis", chop_columns(time, phi, out, ref))
+def test_chop_needs_three_steps(tmp_path, monkeypatch):
+    columns = stepped_run(SHOTS, starts=(3e-6, 5e-6))
+    write_raw(tmp_path / "chop.raw", "Transient Analysis", columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError, match="two shots and the record, found 1 plots"):
+    with pytest.raises(MeasureError, match="three steps of the state"):
         benchpost.chop_bench()
 
 
 def test_chop_fails_without_the_phase_clock(tmp_path, monkeypatch):
-    time, phi, out, ref = chopped_record(0.0, 0.0)
-    columns = chop_columns(time, phi, out, ref)
+    columns = stepped_run(SHOTS)
     del columns["v(phi)"]
-    write_plots(tmp_path / "chop.raw", chop_plots(columns))
+    write_raw(tmp_path / "chop.raw", "Transient Analysis", columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(KeyError, match="v\\(phi\\)"):
         benchpost.chop_bench()
 
 
-def test_chop_fails_on_a_short_record(tmp_path, monkeypatch):
-    time, phi, out, ref = chopped_record(0.0, 0.0, periods=6)
-    write_plots(tmp_path / "chop.raw", chop_plots(chop_columns(time, phi, out, ref)))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError, match="8 are needed"):
-        benchpost.chop_bench()
-
-
 def test_chop_fails_on_a_garbled_raw_file(tmp_path, monkeypatch):
+
     # An ASCII raw file whose second time point carries an x in its value
     (tmp_path / "chop.raw").write_text(
         "Title: chop\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"

@@ -18,7 +18,7 @@ lepbridgeamp is a programmable-gain front end for resistive bridge sensors on SK
  TEST ◄─────────┴── OUT (BUF) or IMON (MON)
 ```
 
-The nuller senses INP_INT and INN through its input chopper and steers the OTA's auxiliary pair through NULLP and NULLN.
+The nuller senses INP_INT and INN through its input chopper and steers the OTA's auxiliary pair through NULLP and NULLN. CLK reaches the sequencer's cells through a receiver with hysteresis in the chopper driver, so that their clock edges stay within the cells' Liberty limit whatever the pin's edge.
 
 ## Pins
 
@@ -33,7 +33,7 @@ The nuller senses INP_INT and INN through its input chopper and steers the OTA's
 | TM1, TM0 | CMOS input | 0 or VDD | must be driven |
 | GAIN1, GAIN0 | CMOS input | 0 or VDD | 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 8 |
 | CHOP | CMOS input | 0 or VDD | 1 turns on the chopped mode; held low at power-up |
-| CLK | CMOS clock input | 4 to 10 MHz, 8 MHz nominal | must run while CHOP is 1; may stop while CHOP is 0 |
+| CLK | CMOS clock input | 4 to 10 MHz, 8 MHz nominal, edges up to 20 ns, duty 40 to 60% | must run while CHOP is 1; may stop while CHOP is 0 |
 
 ## Modes
 
@@ -59,7 +59,7 @@ The nuller senses INP_INT and INN through its input chopper and steers the OTA's
 | decoder | spice/decoder.spice | no | GAIN decoder into the tap-gate selects, which BUF forces to gain 1 |
 | testmux | spice/testmux.spice | no | TM decoder, INP or REF to INP_INT, OUT or IMON to TEST, MON to the sequencer |
 | nuller | spice/nuller.spice | no | input chopper on INP_INT and INN, small PMOS pair on the main pair's well scheme, output chopper into a fully differential folded-cascode integrator with its common-mode loop, sample-and-hold onto NULLP and NULLN; EN low clamps NULLP to NULLN and resets the integrator |
-| chopdrive | spice/chopdrive.spice | no | PD-switched header for the sequencer's cells, supply detect and sequencer clear, non-overlapping PH1 and PH2 with a 2 to 5 ns gap, the hold pulse after SAMPLE falls, every device at L of 0.25 um or more |
+| chopdrive | spice/chopdrive.spice | no | PD-switched header for the sequencer's cells, supply detect and sequencer clear, a CLK receiver with hysteresis that gives the cells CLK_SEQ, non-overlapping PH1 and PH2 with a 2 to 5 ns gap, the hold pulse after SAMPLE falls, every device at L of 0.25 um or more |
 | sequencer | rtl/sequencer.sv | no | divide by eight: PHI is count bit 2, SAMPLE high through counts 1 and 5, EN after a two-flop entry; CHOP low, MON or PD clears it without a clock |
 
 spice/lepbridgeamp.spice wires the blocks as the top cell, with the estimated loads of the routes between them. `make sequencer` synthesises rtl/sequencer.sv with Yosys (rtl/synth.tcl) and writes build/sequencer/sequencer.spice with lepbridgeamp/cellmap.py, which maps each cell instance onto the kit's .subckt pin order, so ngspice runs the sequencer as the kit's transistors in every whole-circuit bench.
@@ -181,7 +181,10 @@ The project needs these tools on the machine:
 | `make check` | draws the layouts, runs pytest, then `signoff run` on every configuration in signoff/ |
 | `make gmid`, `make sizing` | the tables alone, or the sizing report |
 | `make sequencer` | the sequencer synthesised by Yosys and mapped onto the kit's transistors in build/sequencer |
-| `make floor` | bench chop at tt, 10 samples, at its own reltol and at a tenth of it, recorded in runs/chop-floor.md |
+| `make floor` | bench chop at tt and ss_hot, 10 samples each, at its own reltol, at a tenth of it and as one long record from the static preset, recorded in runs/chop-floor.md |
+| `make clock-floor` | the top bench at tt through its slow-clock trains at a tenth of its reltol, recorded in runs/clock-floor.md |
+| `make power-up` | the whole circuit powering up with CHOP tied to VDD and CLK running, at every corner, recorded in runs/power-up.md |
+| `make noise-point` | the noise bench's operating point against the top bench's at the same state, from a sign-off run (RUN as for `make datasheet`), recorded in runs/noise-point.md |
 | `make layout`, `make pictures` | the GDS of the drawn blocks in build/gds, and their pictures in doc/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, recorded in runs/crossings.md |
 | `make ladder-choice` | the ladder candidates with gain8 and loop at ff_cold and ff_hot, recorded in runs/ladder-choice.csv |
@@ -200,7 +203,7 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
 | layout/ | one klayout.db script a drawn block, and the picture script |
 | benches/ | plain ngspice decks, one a bench, and the fixtures they share (benches/include); the sequencer's Icarus benches in benches/logic |
-| lepbridgeamp/ | gm/ID sweep (gmid.py), sizing (sizing.py), raw-file reader (rawfile.py), measurements (measure.py), the post scripts of the benches (benchpost.py) with the chopped-mode measurements they share (chop.py), the settling and noise model with its command bench (model.py), the logic bench (logic.py), the cell mapping of the sequencer (cellmap.py), the recorded sweeps (crossings.py, ladder_choice.py, floor.py), the operating-point table (operating_point.py), the datasheet and README results table (datasheet.py with its template datasheet.md.in) and their curves (plots.py) |
+| lepbridgeamp/ | gm/ID sweep (gmid.py), sizing (sizing.py), raw-file reader (rawfile.py), measurements (measure.py), the post scripts of the benches (benchpost.py) with the chopped-mode measurements they share (chop.py), the settling and noise model with its command bench (model.py), the logic bench (logic.py), the cell mapping of the sequencer (cellmap.py), the recorded sweeps and cases (crossings.py, ladder_choice.py, floor.py, clock_floor.py, power_up.py, noise_point.py), the table that `make` prints (table.py), the operating-point table (operating_point.py), the datasheet and README results table (datasheet.py with its template datasheet.md.in) and their curves (plots.py) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet and sizing report (both generated), design review, design failures, curves and layout pictures |

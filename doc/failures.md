@@ -238,5 +238,18 @@ The entries below were met while the chopped mode was built. Unless an entry say
 ### Sequencer miscount at TM 01 entry in a shorter timeline
 
 - **Seen:** top bench at ff_cold (`signoff sim`, OTA and ladder extracted, the other blocks from their schematics, the sequencer as transistors), with a trial timeline 3 us shorter than the committed one (CLK from 188.5 us, the settle window to 213 us, the 4 MHz segment of 4 us): 83 of 528 cycles wrong. The count jumped at the first CLK edge after TM switched to 01, 100 ns after it, and stayed shifted to the end. The other four corners counted right in the same timeline, and so did all five in the committed timeline, where TM 01 comes at the same point of the clock.
-- **Cause:** not established. It may be the step control skipping a flop's latching, as above, or a real upset of the cells by the TM change, for instance through their supply. VDDL and the cells' inner nodes were not saved in the run.
-- **Fix:** none yet. The trial timeline was dropped and the committed one kept. A run that saves VDDL and CLK at the cells, at a tenth of the reltol around the TM 01 entry, would tell the two apart.
+- **Cause:** step control, not an upset. The trial timeline was rebuilt from the record above (CLK from 188.5 us, the 8 MHz train to 213 us, 4 MHz for 4 us, 10 MHz for 2.4 us, every later time 3 us earlier) and run at ff_cold outside signoff, on the netlist that signoff had generated for the top bench (OTA and ladder extracted, the other blocks from their schematics, no CLK receiver yet), saving VDDL, SEQ_CLEAR, MON, BUF, the cells' clear and the inner nodes of the three count flops. At the bench's reltol of 1e-4 it miscounted in 83 of 528 cycles, as before. The first wrong count came at the falling CLK edge at 242.838 us, 33 ns after BUF rose: the flop of count bit 1 switched its output from 0 to 1 on a falling edge, which a rising-edge flop cannot do. Around it VDDL stayed between 1.903 and 1.982 V, SEQ_CLEAR and MON within 1 mV of ground and the cells' clear above 1.918 V, and the time step reached 0.5 ns in the middle of the clock's falling edge, where the flop's inner clock nodes switch, against steps of 20 to 40 ps around it. The same deck at reltol 1e-5 counted every one of the 528 cycles right, with the same supplies and clear. The runs took 69 and 88 CPU-minutes.
+- **Fix:** none in the circuit, since nothing upsets the cells. The CLK receiver (below) now gives the cells edges of about 0.3 ns, and the top bench's count check fails every run that miscounts.
+
+### Operating point of the noise bench through the transient fallback
+
+- **Seen:** `signoff sim signoff/lepbridgeamp.toml noise` at every corner (OTA and ladder extracted): at ss_hot dynamic gmin stepping, true gmin stepping and source stepping failed, and the operating point came from ngspice's transient fallback, which signoff notes. That run left the OTA's buffer-mode switch node (switched2) at 0.097 V against 0.254 V in a converged operating point, and en_nv at 53.53 against 53.61 nV/rtHz.
+- **Cause:** the bench needs the sparse solver, since ngspice has no .noise with KLU, and nodes that only leakage holds (off stacks in the decoder, the cells and the buffer-mode switches) leave its Newton steps badly conditioned.
+- **Tried:** gmin stepping in 100 steps with no direct iterations (two corners fell back, and ff_cold moved by 0.06 nV/rtHz), 500 direct iterations (fell back), source stepping in 50 steps (had not finished after several minutes).
+- **Fix:** gmin of 1e-11 S, ten times the default, with which gmin stepping converges at all five corners. en_nv moved by 0.001 nV/rtHz or less at four corners. The noise bench now prints the nets that set its operating point, and `make noise-point` compares them with the top bench at the same state (runs/noise-point.md).
+
+### Slow CLK edges at the standard cells
+
+- **Seen:** the design review's whole-circuit case with CLK at 8 MHz, 10 ns edges and 45% duty at the benches' reltol of 1e-4: PHI lasted 5 to 12 clocks instead of 8 at every corner. The cells' Liberty allows at most 1.5 ns of input transition, and the pin's edge, through 1 kOhm and the pad route, was several times that.
+- **Cause:** the sequencer's clock pins took CLK from the pin directly, so the count rested on edges that no corner of the cells was characterised for, and on step control across each slow edge.
+- **Fix:** a receiver in the chopper driver on VDDL, a Schmitt trigger of stacked 2/0.25 um pfets and 1/0.25 um nfets with feedback devices, and a buffer into CLK_SEQ. In a scratch bench of the receiver alone at the five corners (a slow triangle, and 4 MHz with 20 ns edges through 1 kOhm into 15 fF) its thresholds were 1.00 to 1.20 V rising and 0.45 to 0.73 V falling, its hysteresis 0.43 to 0.61 V, its output edges 0.14 to 0.27 ns and its delay about 3.5 ns. The top bench's 4 and 10 MHz trains now run with 20 ns edges at 60% and 40% duty, row clock_receiver_transition holds the receiver's slowest output edge to 1.5 ns, and `make clock-floor` runs those trains at tt at a tenth of the reltol (runs/clock-floor.md).
