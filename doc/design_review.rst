@@ -428,3 +428,23 @@ undrawn_blocks.
      - serious and minor
      - Planned in the chopped mode's drawing and model.
      - Not covered yet.
+   * - 43
+     - The noise bench's operating point converged only through ngspice's transient fallback
+       (ss_hot), which left a floating node of the OTA's buffer-mode switches unsettled.
+     - serious
+     - The bench keeps the sparse solver, which .noise needs, with a gmin of 1e-11 S, so gmin
+       stepping converges at every corner. It prints the nets that set its operating point,
+       and the top bench reads the same nets at the same state.
+     - Bench noise at every corner with no fallback note; runs/noise-point.md, made by
+       make noise-point from the sign-off run.
+   * - 44
+     - In a trial timeline of the top bench at ff_cold the sequencer miscounted from the first
+       CLK edge after TM 01 entry, with no cause established.
+     - serious
+     - The trial timeline was rebuilt and rerun with VDDL, the clears, MON and the flops' inner
+       nodes saved: at reltol 1e-4 it miscounted as before, a flop switching on a falling
+       edge with its supply and clear clean, and at 1e-5 it counted right. It is step control,
+       so the circuit is unchanged; the CLK receiver of finding 47 now gives the cells fast
+       edges.
+     - doc/failures.md (Sequencer miscount at TM 01 entry in a shorter timeline); row
+       sequencer_transistors at every corner.

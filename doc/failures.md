@@ -253,3 +253,14 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Seen:** the design review's whole-circuit case with CLK at 8 MHz, 10 ns edges and 45% duty at the benches' reltol of 1e-4: PHI lasted 5 to 12 clocks instead of 8 at every corner. The cells' Liberty allows at most 1.5 ns of input transition, and the pin's edge, through 1 kOhm and the pad route, was several times that.
 - **Cause:** the sequencer's clock pins took CLK from the pin directly, so the count rested on edges that no corner of the cells was characterised for, and on step control across each slow edge.
 - **Fix:** a receiver in the chopper driver on VDDL, a Schmitt trigger of stacked 2/0.25 um pfets and 1/0.25 um nfets with feedback devices, and a buffer into CLK_SEQ. In a scratch bench of the receiver alone at the five corners (a slow triangle, and 4 MHz with 20 ns edges through 1 kOhm into 15 fF) its thresholds were 1.00 to 1.20 V rising and 0.45 to 0.73 V falling, its hysteresis 0.43 to 0.61 V, its output edges 0.14 to 0.27 ns and its delay about 3.5 ns. The top bench's 4 and 10 MHz trains now run with 20 ns edges at 60% and 40% duty, row clock_receiver_transition holds the receiver's slowest output edge to 1.5 ns, and `make clock-floor` runs those trains at tt at a tenth of the reltol (runs/clock-floor.md).
+
+### Chopped offset read before the nulling loop had settled
+
+- **Seen:** the design review worked out that bench chop, which started the integrator at the static null of the two held phases and averaged 8 to 16 us, read 0.92 (tt) to 0.85 (ss_hot) of the settled offset, since the nulling loop relaxes with a time constant of 4.3 to 5.8 us.
+- **Cause:** the static null of the held phases is not the null of the chopped loop.
+- **First attempt:** two shots of two periods in transients of their own, from the static preset and from 1 mV above it, and a record of eight periods from the zero of the line through their drifts. `make floor` on ten samples at tt and at ss_hot (the draws before the CLK receiver was added) put the shot figure within 1.8 uV (tt) and 2.9 uV (ss_hot) of a 46 us record from the static preset, but the record of ss_hot sample 5 drifted as 2.1 uV of input offset would make and failed the post script's check. Its first two periods read 50 and 37 uV against 14 uV settled.
+- **Cause of that:** the common modes of the integrator and the hold, which no preset sets. In the chopped steady state they lie up to 10 mV from the held phases' mean at ss_hot, a millivolt of the hold's moves the offset by about 30 uV, and they ring for several periods, so every new transient started them again from the operating point.
+- **Second and third attempts:** the common modes preset from the end of a first run of two or three periods, then the shots and the record in transients of their own, with a second record from a Newton or secant step where the first record's early drift was off. 12 of 20 records needed the second record, and records still drifted by up to 2.5 uV of input offset, since each new transient started the ringing again.
+- **Fourth attempt:** one transient for everything. At 1 us both common modes are moved to the integrator's mean over the first period, and floating sources set the integrator's difference and the held difference for 0.3 ns at 5, 7 and 9 us, for the two shots and the record, while every other state runs on. The second shot starts where the first shot's drift points with a decay of 0.82 a period, at least 0.2 mV of state away. At trtol 40 some records still failed the check in every set of runs made while this was tuned (two of the first twelve runs of `make floor`, two of four samples run alone), several from single chopper edges at which the integrator's difference kinked by 20 to 40 uV (tt sample 2 at 16.24 us).
+- **Cause of those:** step control. With trtol 40 the step grows across the chopper's edges. Run outside signoff on the netlists that signoff had generated, trtol 10 and 20 agreed within 0.3 uV on tt samples 1 and 2, while trtol 40 moved their offsets by 6.5 and 15 uV, and the bench as committed before (static preset, 16 us record) read 19.3 uV at trtol 40 against 3.2 uV at trtol 20 on tt sample 2. The numerical floor that runs/chop-floor.md recorded before (4.3 uV) changed reltol alone and kept trtol at 40, so it did not show this.
+- **Fix:** the fourth attempt at trtol 20, with which those records passed the check. A run takes 35,000 to 38,000 Newton iterations, against 26,000 for the bench as committed before at trtol 40 and 34,000 to 35,000 for that bench at trtol 20, so about 40% more CPU than before, nearly all for trtol.
