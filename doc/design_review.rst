@@ -448,3 +448,34 @@ undrawn_blocks.
        edges.
      - doc/failures.md (Sequencer miscount at TM 01 entry in a shorter timeline); row
        sequencer_transistors at every corner.
+   * - 45
+     - The datasheet asked the host to hold CHOP low at power-up, which a board that straps the
+       pin to VDD would not do.
+     - minor
+     - make power-up runs the whole circuit powering up with CHOP tied to VDD and CLK running,
+       at every corner, checks the count against the best-fitting start and reads the chopped
+       offset after it.
+     - runs/power-up.md.
+   * - 46
+     - The models configuration's no_liberty reason said there was no logic, and make printed
+       its table without the rows' names.
+     - minor
+     - The reason names the sequencer and how it is judged, and make's table names each row
+       from the configurations.
+     - Reading; tests/test_table.py.
+   * - 47
+     - A slow CLK edge reached the standard cells unbuffered: with 10 ns edges the count went
+       wrong at the benches' reltol, and the cells' Liberty allows 1.5 ns of input transition.
+     - serious
+     - A receiver with hysteresis and a buffer in the chopper driver gives the cells CLK_SEQ.
+       The datasheet limits CLK to 4 to 10 MHz, edges up to 20 ns and duty 40 to 60%, and the
+       top bench's 4 and 10 MHz trains run at those limits at every corner.
+     - Rows sequencer_transistors and clock_receiver_transition at every corner;
+       runs/clock-floor.md, the slow-clock trains at tt at a tenth of the reltol.
+   * - 48
+     - make stopped at the top bench in a fresh clone, since the typical benches did not
+       depend on the layouts they simulate.
+     - serious
+     - Every target that simulates depends on the layouts and the sequencer's netlist.
+     - make and make check in a fresh clone with an empty HOME (doc/failures.md, section CI's
+       cost, line by line).
