@@ -58,6 +58,12 @@ vstep step 0 pwl(0 0 5u 0 5.0001u 1 5.0003u 1 5.0004u 0 7u 0 7.0001u 1 7.0003u 1
 + 9u 0 9.0001u 1 9.0003u 1 9.0004u 0)
 sstate_step xnuller.int_p state_top step 0 preset_switch
 shold_step nullp hold_top step 0 preset_switch
+* A second line step at 17 us, for a record that still drifts. The run stops before it otherwise.
+vstate_step_again state_again xnuller.int_n dc 0
+vhold_step_again hold_again nulln dc 0
+vstep_again step_again 0 pwl(0 0 17u 0 17.0001u 1 17.0003u 1 17.0004u 0)
+sstate_step_again xnuller.int_p state_again step_again 0 preset_switch
+shold_step_again nullp hold_again step_again 0 preset_switch
 
 * ACCURACY
 * reltol 1e-4 moves the offset by a few microvolts against 1e-5, which make floor records. trtol
@@ -68,7 +74,7 @@ shold_step nullp hold_top step 0 preset_switch
 .options reltol=1e-4 vntol=1e-5 abstol=1e-12 trtol=20 noopiter klu
 
 .control
-save v(vdd) v(inp) v(out) v(ref) v(phi) v(step) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)
+save v(vdd) v(inp) v(out) v(ref) v(phi) v(step) v(step_again) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)
 
 * OPERATING POINTS
 * The chopper held in phase 1 (PHI low) and in phase 2, then EN low for the OTA's own offset
@@ -150,7 +156,7 @@ echo "unchopped_offset_uv = $&unchopped_uv"
 * step as small. The run pauses 1 ns before each step and sets d and the held difference there,
 * so every shot and the record start alike, and each shot's second period ends 1 ns short.
 stop when time > 0.999u
-tran 2n 17.1u 0 20n
+tran 2n 25.1u 0 20n
 let state = v(xnuller.int_p) - v(xnuller.int_n)
 let held = v(nullp) - v(nulln)
 let common = (v(xnuller.int_p) + v(xnuller.int_n)) / 2
@@ -211,13 +217,49 @@ alter vstate_step dc = $&settled
 alter vhold_step dc = $&settled_held
 let preset_move_uv = 1e6 * (settled - op4.target) * op4.slope
 echo "preset_move_uv = $&preset_move_uv"
+let offset = (v(out) - v(ref)) / 8
+meas tran first_offset avg offset from=5u to=6u
+meas tran second_offset avg offset from=7u to=8u
+let decay = (second_b - first_b) / (second_a - first_a)
+let aux_gain = (second_offset - first_offset) / (second_a - first_a)
+let per_volt = (1 - decay) / abs(aux_gain) * 7
+set per_volt = "$&per_volt"
+set settled = "$&settled"
+set second_drift = "$&second_drift"
 
 * CHOPPED RECORD
 * Eight whole periods from 9 us. The post script fails a record whose drift over its eight periods
 * is more than 1 uV of input offset would make.
 delete all
-stop when time > 17.01u
+stop when time > 16.999u
 resume
-write chop.raw v(out) v(ref) v(phi) v(step) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)
+
+* SECOND LINE STEP
+* Where the record drifts as more than half that would make, the line through the second shot and
+* the record's first two periods gives a new zero, and eight more periods from 17 us are the
+* record. The estimate is the post script's, from the shots' decay and the input offset a volt of
+* state, and the half leaves room for the record's last nanosecond.
+let state = v(xnuller.int_p) - v(xnuller.int_n)
+let held = v(nullp) - v(nulln)
+meas tran record_a avg state from=9u to=10u
+meas tran record_b avg state from=10u to=11u
+meas tran record_end avg state from=16u to=16.999u
+let unsettled = abs(record_end - record_a) / ($per_volt)
+let record_drift = record_b - record_a
+let again = $settled - record_drift * ($settled - ($step_start)) / (record_drift - ($second_drift))
+let last = length(time) - 1
+let again_held = again + held[last] - state[last]
+alter vstate_step_again dc = $&again
+alter vhold_step_again dc = $&again_held
+delete all
+if unsettled > 0.5e-6
+  echo "line_steps = 2"
+  stop when time > 25.01u
+else
+  echo "line_steps = 1"
+  stop when time > 17.00005u
+end
+resume
+write chop.raw v(out) v(ref) v(phi) v(step) v(step_again) v(nullp) v(nulln) v(xnuller.int_p) v(xnuller.int_n) i(vdd) i(vsupply_nuller) i(vsupply_chopdrive)
 .endc
 .end

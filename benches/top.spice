@@ -44,12 +44,11 @@ sforce force test force_on 0 tester_relay
 
 * CLOCK
 * Four pulse trains in series, each with its number of pulses, so only one runs at a time, and
-* each train's rising edges fall on whole periods from its start. At 8 MHz the edges are 2 ns.
-* The 4 and 10 MHz trains run at the datasheet's limits of CLK: edges of 20 ns, 60% duty at
-* 4 MHz and 40% at 10 MHz, each read at the middle of the swing.
+* each train's rising edges fall on whole periods from its start. Edges are 2 ns. Bench clock
+* runs CLK at the datasheet's limits of edge and duty, which need numerics of their own.
 vclk8a clk_drive clk_a pulse(0 {vdd} 188u 2n 2n 60.5n 125n 208)
-vclk4 clk_a clk_b pulse(0 {vdd} 214u 20n 20n 130n 250n 24)
-vclk10 clk_b clk_c pulse(0 {vdd} 220u 20n 20n 20n 100n 24)
+vclk4 clk_a clk_b pulse(0 {vdd} 214u 2n 2n 123n 250n 24)
+vclk10 clk_b clk_c pulse(0 {vdd} 220u 2n 2n 48n 100n 24)
 vclk8b clk_c 0 pulse(0 {vdd} 222.4u 2n 2n 60.5n 125n 299)
 
 * INTEGRATOR PRESET

@@ -468,10 +468,12 @@ undrawn_blocks.
        wrong at the benches' reltol, and the cells' Liberty allows 1.5 ns of input transition.
      - serious
      - A receiver with hysteresis and a buffer in the chopper driver gives the cells CLK_SEQ.
-       The datasheet limits CLK to 4 to 10 MHz, edges up to 20 ns and duty 40 to 60%, and the
-       top bench's 4 and 10 MHz trains run at those limits at every corner.
-     - Rows sequencer_transistors and clock_receiver_transition at every corner;
-       runs/clock-floor.md, the slow-clock trains at tt at a tenth of the reltol.
+       The datasheet limits CLK to 4 to 10 MHz, edges up to 20 ns and duty 40 to 60%, and
+       bench clock runs the whole circuit at those limits at every corner, with a chgtol
+       below the cells' charges (doc/failures.md, Sequencer cleared by slow CLK edges in
+       ngspice).
+     - Rows sequencer_slow_clock and clock_receiver_transition at every corner;
+       runs/clock-floor.md, bench clock at tt at a tenth of the reltol.
    * - 48
      - make stopped at the top bench in a fresh clone, since the typical benches did not
        depend on the layouts they simulate.

@@ -318,17 +318,21 @@ def clock_edges(time, clock):
     return measure.crossings(time, clock, high / 2, "rise"), high / 2
 
 
-def sequence_errors(time, clock, phi, sample, enable):
+def sequence_errors(time, clock, phi, sample, enable, stop=None):
     """Cycles after EN rises in which PHI or SAMPLE differ from the count of CLK edges.
 
     The count is 0 in the cycle in which EN rises and one more at each later rising edge.
     Each cycle is read just before the next edge. The check runs from EN's first rise to the
-    last full CLK cycle with EN high.
+    last full CLK cycle with EN high, or with stop to the last full cycle before stop whatever
+    EN does, so that a clear or a new entry before stop counts its cycles as wrong.
     """
     edges, middle = clock_edges(time, clock)
     enable_rise = measure.first_crossing(time, enable, middle, "rise")
-    later = measure.crossings(time, enable, middle, "fall", after=enable_rise)
-    enable_fall = later[0] if later else time[-1]
+    if stop is None:
+        later = measure.crossings(time, enable, middle, "fall", after=enable_rise)
+        enable_fall = later[0] if later else time[-1]
+    else:
+        enable_fall = stop
     # EN rises just after the clock edge that sets it
     before = [edge for edge in edges if edge <= enable_rise]
     if not before:
@@ -370,7 +374,7 @@ def chopped(plot):
         return chop.exact_mean(time, signal, *window)
 
     errors, cycles = sequence_errors(time, plot["v(clk)"], phi, plot["v(xchip.sample_seq)"],
-                                     plot["v(xchip.en_seq)"])
+                                     plot["v(xchip.en_seq)"], stop=CHOP_FALL)
     report("sequence_errors", errors)
     report("sequence_cycles", cycles)
 
@@ -446,6 +450,29 @@ def chopped(plot):
     report("release_error_uv", 1e6 * (mean(offset, RELEASE_WINDOW) - off))
 
 
+# CLOCK AT ITS LIMITS
+# Times of benches/clock.spice
+CLOCK_START = 0.2e-6
+CLOCK_END = 9.1e-6
+
+
+def clock():
+    plot = rawfile.read_one(run_folder() / "clock.raw")
+    time = plot["time"]
+    errors, cycles = sequence_errors(time, plot["v(clk)"], plot["v(xchip.phi)"], plot["v(xchip.sample_seq)"],
+                                     plot["v(xchip.en_seq)"], stop=CLOCK_END)
+    report("sequence_errors", errors)
+    report("sequence_cycles", cycles)
+    # The CLK receiver's output edges into the sequencer's clock pins
+    receiver = plot["v(xchip.clk_seq)"]
+    running = time >= CLOCK_START
+    rises, falls = measure.transition_times(time, receiver, float(np.min(receiver[running])),
+                                            float(np.max(receiver[running])), CLOCK_START, CLOCK_END)
+    report("clk_seq_rise_ns", 1e9 * max(rises))
+    report("clk_seq_fall_ns", 1e9 * max(falls))
+    report("clk_seq_transition_ns", 1e9 * max(rises + falls))
+
+
 # POWER-UP WITH CHOP HIGH
 POWER_READY = 10e-6               # VDD at its level
 
@@ -475,10 +502,17 @@ def power_up():
 def chop_bench():
     plot = rawfile.read_one(run_folder() / "chop.raw")
     time = plot["time"]
-    # The bench sets the state at the start of each shot and of the record
+    # The bench sets the state at the start of each shot and of the record, and again where the
+    # first record still drifted
     starts = [round(at, 9) for at in chop.step_times(time, plot["v(step)"])]
     if len(starts) != 3:
         raise measure.MeasureError(f"expected three steps of the state, found {len(starts)}")
+    # A run without the second step stops as its pulse may begin, so only a pulse that a record
+    # follows counts
+    starts += [round(at, 9) for at in chop.step_times(time, plot["v(step_again)"]) if at < time[-1] - 1e-6]
+    if len(starts) > 4:
+        raise measure.MeasureError(f"expected at most one second line step, found {len(starts) - 3}")
+    report("line_steps", len(starts) - 2)
     period = float(np.mean(np.diff(chop.rising_edges(time, plot["v(phi)"]))))
     start, stop = starts[-1], starts[-1] + chop.PERIODS * period
     out, ref = plot["v(out)"], plot["v(ref)"]
@@ -529,7 +563,7 @@ def null_loop():
 
 
 COMMANDS = {"top": top, "loop": loop, "loop_test": loop_test, "slew": slew, "noise": noise, "icmr": icmr,
-            "chop": chop_bench, "null_loop": null_loop, "power_up": power_up}
+            "chop": chop_bench, "null_loop": null_loop, "power_up": power_up, "clock": clock}
 
 
 def main(argv=None):

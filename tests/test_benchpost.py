@@ -139,6 +139,20 @@ def test_sequence_errors_count_a_shifted_count():
     assert errors == 27
 
 
+def test_sequence_errors_count_a_clear_before_the_stop():
+    time, clock, phi, sample, enable, _ = sequencer_waves()
+    # The sequencer is cleared from cycle 20 and enters again two edges later, as a reset would do
+    cleared = time >= 20 * 125e-9
+    again = sequencer_waves(rise_cycle=22)
+    phi, sample, enable = (np.where(cleared, late, early) for early, late in
+                           ((phi, again[2]), (sample, again[3]), (enable, again[4])))
+    errors, cycles = benchpost.sequence_errors(time, clock, phi, sample, enable)
+    assert (errors, cycles) == (0, 17)
+    errors, cycles = benchpost.sequence_errors(time, clock, phi, sample, enable, stop=time[-1])
+    assert cycles == 36
+    assert errors > 0
+
+
 def test_sequence_errors_need_enough_cycles():
     time, clock, phi, sample, enable, _ = sequencer_waves(cycles=12)
     with pytest.raises(measure.MeasureError):

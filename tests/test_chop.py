@@ -59,19 +59,21 @@ def chop_columns(time, phi, out, ref):
 
 
 def stepped_run(states, starts=(3e-6, 5e-6, 7e-6), settled=-20e-3, tau=4.3e-6, aux_gain=0.12, offset_uv=5.0,
-                end=15.01e-6, points_per_period=400):
+                end=15.01e-6, points_per_period=400, again=()):
     """One run of bench chop: a first-order nulling loop whose state the bench sets at each start.
 
     PHI rises at 0.22 us and every microsecond after. From each start the state relaxes from the
     state set there towards settled with tau, and the input offset is offset_uv plus aux_gain
-    times the state's distance from settled. The steps are 0.3 ns pulses.
+    times the state's distance from settled. The steps are 0.3 ns pulses, on v(step_again) for
+    the starts in again, which come after the others.
     """
     grid = np.linspace(0, end, int(end / PERIOD * points_per_period) + 1)
+    everything = tuple(starts) + tuple(again)
     # A point just before each start keeps the state there from the run before it
-    pulses = [start + offset for start in starts for offset in (-1e-13, 0, 0.1e-9, 0.3e-9, 0.4e-9)]
+    pulses = [start + offset for start in everything for offset in (-1e-13, 0, 0.1e-9, 0.3e-9, 0.4e-9)]
     time = np.unique(np.concatenate((grid, pulses)))
     state = np.full_like(time, states[0])
-    for start, preset in zip(starts, states):
+    for start, preset in zip(everything, states):
         later = time >= start
         state[later] = settled + (preset - settled) * np.exp(-(time[later] - start) / tau)
     phi = np.where(((time - 0.22e-6) / PERIOD) % 1 < 0.5, 1.8, 0.0)
@@ -89,6 +91,7 @@ def stepped_run(states, starts=(3e-6, 5e-6, 7e-6), settled=-20e-3, tau=4.3e-6, a
         return train
 
     columns["v(step)"] = pulse_train(starts)
+    columns["v(step_again)"] = pulse_train(again)
     return columns
 
 
@@ -313,6 +316,18 @@ def test_chop_fails_on_a_record_that_is_not_settled(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="not settled"):
         benchpost.chop_bench()
+
+
+def test_chop_reads_the_record_after_a_second_line_step(tmp_path, monkeypatch, capsys):
+    # The first record starts 100 uV of state away and drifts, the second starts settled
+    columns = stepped_run(SHOTS[:2] + (-20e-3 + 100e-6, -20e-3), end=23.01e-6, again=(15e-6,), offset_uv=-3.0)
+    write_raw(tmp_path / "chop.raw", "Transient Analysis", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benchpost.chop_bench()
+    values = figures(capsys.readouterr().out)
+    assert values["line_steps"] == 2
+    assert values["offset_uv"] == pytest.approx(-3.0, abs=1e-4)
+    assert values["unsettled_uv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_chop_needs_three_steps(tmp_path, monkeypatch):

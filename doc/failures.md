@@ -264,3 +264,12 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Fourth attempt:** one transient for everything. At 1 us both common modes are moved to the integrator's mean over the first period, and floating sources set the integrator's difference and the held difference for 0.3 ns at 5, 7 and 9 us, for the two shots and the record, while every other state runs on. The second shot starts where the first shot's drift points with a decay of 0.82 a period, at least 0.2 mV of state away. At trtol 40 some records still failed the check in every set of runs made while this was tuned (two of the first twelve runs of `make floor`, two of four samples run alone), several from single chopper edges at which the integrator's difference kinked by 20 to 40 uV (tt sample 2 at 16.24 us).
 - **Cause of those:** step control. With trtol 40 the step grows across the chopper's edges. Run outside signoff on the netlists that signoff had generated, trtol 10 and 20 agreed within 0.3 uV on tt samples 1 and 2, while trtol 40 moved their offsets by 6.5 and 15 uV, and the bench as committed before (static preset, 16 us record) read 19.3 uV at trtol 40 against 3.2 uV at trtol 20 on tt sample 2. The numerical floor that runs/chop-floor.md recorded before (4.3 uV) changed reltol alone and kept trtol at 40, so it did not show this.
 - **Fix:** the fourth attempt at trtol 20, with which those records passed the check. A run takes 35,000 to 38,000 Newton iterations, against 26,000 for the bench as committed before at trtol 40 and 34,000 to 35,000 for that bench at trtol 20, so about 40% more CPU than before, nearly all for trtol.
+
+- **Seen afterwards:** the clean-clone CI run of commit c6f7413, 30 samples at every corner. Of the 123 records that finished before the run was stopped, one (ss_hot sample 15) drifted as 2.27 uV of input offset would make and failed the post script's check, and one (ss_cold sample 9) passed at 0.9999 uV. Its first record had started 13 uV of offset from the steady state, which the line through the two shots had not found within the record's tolerance.
+- **Fix:** a second line step. The deck estimates the record's drift at 17 us as the post script does, from the shots' decay and the input offset a volt of state. Where it exceeds half the limit, the line through the second shot and the record's first two periods gives a new zero, and eight more periods from 17 us are the record. 8 of the 108 records read in that run would have taken it, so a run costs about 4% more on average. The figures of a run without the second step are unchanged (ss_hot sample 1: 7.39312 against 7.39313 uV).
+
+### Sequencer cleared by slow CLK edges in ngspice
+
+- **Seen:** the clean-clone CI run of commit c6f7413, top bench, OTA and ladder extracted: EN fell and rose again during the 4 and 10 MHz trains with 20 ns edges at every corner, 3 to 21 times, and at ss_hot the post script found no whole chopping period in the 4 MHz window and stopped. At tt the count check still passed, because it ran only to EN's first fall, over 205 of the 544 cycles. In the saved points the flops changed state, or were cleared together, within one step of 0.6 to 0.7 ns while the pin's CLK ramped through about 0.6 V rising or 1.1 V falling, with CLK_SEQ steady.
+- **Cause:** step control. A scratch deck of the chopper driver and the sequencer alone, on the netlist that signoff had generated, with the same trains and the bench's options, was cleared and miscounted at ss_hot in the same way. It counted all 98 cycles right at reltol 1e-5, or at reltol 1e-4 with chgtol 1e-15 or 1e-16. The cells' inner nodes hold about 1 fC, a tenth of ngspice's default chgtol, so the truncation test does not see a flop flip within a step. A maximum step of 1 ns did not cure it (21 wrong cycles), nor did gear integration (46), nor the sparse solver in place of KLU. A version with the receiver's Schmitt stage on a header of its own, so that its crossover current left VDDL, was still cleared (7 wrong cycles), so that current does not cause it.
+- **Fix:** the slow-clock case moved to bench clock, a whole-circuit run of 9 us with CLK at 4 and 10 MHz, 20 ns edges and 60% and 40% duty from before CHOP rises, at chgtol 1e-15. In the scratch deck chgtol 1e-15 took twice the time points of the default, so the top bench, whose chopped part is 70 us long, keeps the default, and its 4 and 10 MHz trains are back to 2 ns edges. The top bench's count check now runs to CHOP's fall whatever EN does, so a clear or a new entry counts as wrong cycles.
