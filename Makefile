@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 PACKAGES := numpy scipy pytest klayout matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := top loop loop_test slew gain8 offset testbuf supply psrr noise icmr well_pnp chop null_loop nuller_input
+BENCHES := top loop loop_test slew gain8 offset testbuf supply psrr noise icmr well_pnp chop clock null_loop nuller_input
 TABLES := build/gmid/nfet_01v8_tt.npz
 BLOCKS := ota ladder
 LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
@@ -93,8 +93,7 @@ ladder-choice: sequencer
 floor: layout sequencer
 	$(PYTHON) -m lepbridgeamp.floor --samples 10
 
-# The top bench at tt at a tenth of its reltol through its slow-clock trains, recorded in
-# runs/clock-floor.md
+# Bench clock at tt at a tenth of its reltol, recorded in runs/clock-floor.md
 clock-floor: layout sequencer
 	$(PYTHON) -m lepbridgeamp.clock_floor
 
