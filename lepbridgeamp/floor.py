@@ -27,6 +27,7 @@ write chop_long.raw v(out) v(ref) v(phi) v(xnuller.int_p) v(xnuller.int_n)
 SHOOTING = re.compile(r"^\* SHOOTING$.*?(?=^\.endc$)", re.M | re.S)
 # The long record has no steps: the step pulses and the common-mode step at 1 us are left out
 STEP_SOURCE = re.compile(r"^vstep step 0 pwl\(.*?\)\n", re.M | re.S)
+STEP_AGAIN_SOURCE = re.compile(r"^vstep_again step_again 0 pwl\(.*?\)\n", re.M | re.S)
 PRESET_PULSE = re.compile(r"^(vpreset_on preset_on 0 dc 0 pwl\(0 1 2n 1 2\.5n 0)[^)]*\)$", re.M)
 
 CONFIGURATION = """include = "signoff/lepbridgeamp.toml"
@@ -84,10 +85,12 @@ def tighter_deck(text, factor=10):
 def long_deck(text):
     """The chop deck with its shots and record replaced by one long record from the static preset."""
     for pattern, what in ((SHOOTING, "one SHOOTING section that runs to .endc"),
-                          (STEP_SOURCE, "one vstep pulse source"), (PRESET_PULSE, "one vpreset_on source")):
+                          (STEP_SOURCE, "one vstep pulse source"), (STEP_AGAIN_SOURCE, "one vstep_again pulse source"),
+                          (PRESET_PULSE, "one vpreset_on source")):
         if len(pattern.findall(text)) != 1:
             raise FloorError(f"bench chop must have {what}")
     text = STEP_SOURCE.sub("vstep step 0 0\n", text)
+    text = STEP_AGAIN_SOURCE.sub("vstep_again step_again 0 0\n", text)
     text = PRESET_PULSE.sub(lambda match: match.group(1) + ")", text)
     return SHOOTING.sub(lambda match: LONG_RECORD, text)
 

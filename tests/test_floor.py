@@ -40,6 +40,7 @@ def test_read_offset_fails_on_a_missing_or_garbled_figure(tmp_path):
 
 DECK = ("title\nvpreset_on preset_on 0 dc 0 pwl(0 1 2n 1 2.5n 0 1u 0 1.0001u 1 1.0003u 1 1.0004u 0)\n"
         "vstep step 0 pwl(0 0 3u 0 3.0001u 1\n+ 7u 0 7.0001u 1 7.0003u 1 7.0004u 0)\n"
+        "vstep_again step_again 0 pwl(0 0 17u 0 17.0001u 1 17.0003u 1 17.0004u 0)\n"
         ".control\nop\n* SHOOTING\ntran 2n 17.1u\n* CHOPPED RECORD\nresume\n.endc\n.end\n")
 
 
@@ -47,7 +48,7 @@ def test_long_deck_replaces_the_shots_and_record_and_drops_the_steps():
     deck = floor.long_deck(DECK)
     assert "17.1u" not in deck and "resume" not in deck
     assert "tran 2n 46.3u 0 20n" in deck
-    assert "vstep step 0 0\n.control" in deck
+    assert "vstep step 0 0\nvstep_again step_again 0 0\n.control" in deck
     assert "vpreset_on preset_on 0 dc 0 pwl(0 1 2n 1 2.5n 0)\n" in deck
     assert "op\n* LONG RECORD\n" in deck
     assert deck.endswith(".endc\n.end\n")
@@ -58,6 +59,8 @@ def test_long_deck_needs_the_shooting_section_and_the_step_sources():
         floor.long_deck(DECK.replace("* SHOOTING", "* SHOTS"))
     with pytest.raises(floor.FloorError, match="vstep"):
         floor.long_deck(DECK.replace("vstep step 0 pwl", "vstep step 0 dc 0 pwl"))
+    with pytest.raises(floor.FloorError, match="vstep_again"):
+        floor.long_deck(DECK.replace("vstep_again step_again 0 pwl", "vstep_again step_again 0 dc 0 pwl"))
 
 
 def test_record_gives_the_largest_changes_by_magnitude():

@@ -177,12 +177,12 @@ The project needs these tools on the machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables (build/gmid), writes doc/sizing.md and runs every circuit bench at tt (top alone takes about 13 minutes), then prints their rows as one table |
+| `make` | builds the gm/ID tables (build/gmid), writes doc/sizing.md, draws the layouts, synthesises the sequencer and runs every circuit bench at tt, then prints their rows as one table (the top bench alone took 56 minutes at tt in a CI run on the machine of the latest runs) |
 | `make check` | draws the layouts, runs pytest, then `signoff run` on every configuration in signoff/ |
 | `make gmid`, `make sizing` | the tables alone, or the sizing report |
 | `make sequencer` | the sequencer synthesised by Yosys and mapped onto the kit's transistors in build/sequencer |
 | `make floor` | bench chop at tt and ss_hot, 10 samples each, at its own reltol, at a tenth of it and as one long record from the static preset, recorded in runs/chop-floor.md |
-| `make clock-floor` | the top bench at tt through its slow-clock trains at a tenth of its reltol, recorded in runs/clock-floor.md |
+| `make clock-floor` | bench clock at tt at a tenth of its reltol, recorded in runs/clock-floor.md |
 | `make power-up` | the whole circuit powering up with CHOP tied to VDD and CLK running, at every corner, recorded in runs/power-up.md |
 | `make noise-point` | the noise bench's operating point against the top bench's at the same state, from a sign-off run (RUN as for `make datasheet`), recorded in runs/noise-point.md |
 | `make layout`, `make pictures` | the GDS of the drawn blocks in build/gds, and their pictures in doc/ |
