@@ -408,8 +408,10 @@ undrawn_blocks.
        one run: two shots of two periods give the drift of the state at two states, and the
        record of eight periods starts from the zero of the line through them. The common
        modes of the integrator and the hold, which no preset sets, are moved to their chopped
-       level at 1 us. The post script fails a record whose drift is more than 1 uV of input
-       offset would make.
+       level at 1 us. Where the record still drifts, a second line step gives a new record.
+       The post script fails a record whose drift is more than 1 uV of input offset would
+       make. The worst mean and 3 sigma went from +38.4 and -32.3 uV to +44.2 (ss_hot) and
+       -32.2 uV (ss_cold) in the clean-clone CI run of commit bcda03b.
      - Row offset_chopped (30 samples at every corner); runs/chop-floor.md, where make floor
        compares the shot figure with a tenth of the reltol and with a record of 46 us from the
        static preset, on ten samples at tt and at ss_hot.
@@ -420,8 +422,8 @@ undrawn_blocks.
      - The analog configurations run beside the models configuration. The cost of extracted
        nodes was measured on the top bench at ff_cold, and CI's budget is written line by line
        in doc/failures.md.
-     - The clean-clone CI run in doc/failures.md (section CI's cost, line by line), which
-       states where the budget is missed.
+     - doc/failures.md (section CI's cost, line by line), from the clean-clone CI run of
+       commit bcda03b. The budget is missed on the machine of the latest runs.
    * - 38 to 42
      - The chopped mode's model, the ripple's window term, the residual-offset terms and the
        cascode case on the extracted nuller.
@@ -454,8 +456,8 @@ undrawn_blocks.
      - minor
      - make power-up runs the whole circuit powering up with CHOP tied to VDD and CLK running,
        at every corner, checks the count against the best-fitting start and reads the chopped
-       offset after it.
-     - runs/power-up.md.
+       offset after it. Until it has, the datasheet keeps the rule.
+     - runs/power-up.md, not yet made: the runs did not finish at every corner.
    * - 46
      - The models configuration's no_liberty reason said there was no logic, and make printed
        its table without the rows' names.
@@ -473,7 +475,9 @@ undrawn_blocks.
        below the cells' charges (doc/failures.md, Sequencer cleared by slow CLK edges in
        ngspice).
      - Rows sequencer_slow_clock and clock_receiver_transition at every corner;
-       runs/clock-floor.md, bench clock at tt at a tenth of the reltol.
+       runs/clock-floor.md, bench clock at tt at a tenth of the reltol. The receiver's edges
+       are met; the count is missed at four corners at the bench's reltol and stands in
+       signoff/pending.
    * - 48
      - make stopped at the top bench in a fresh clone, since the typical benches did not
        depend on the layouts they simulate.

@@ -32,7 +32,7 @@ The nuller senses INP_INT and INN through its input chopper and steers the OTA's
 | TEST | analog output | | tester load 1 MOhm in parallel with 50 pF |
 | TM1, TM0 | CMOS input | 0 or VDD | must be driven |
 | GAIN1, GAIN0 | CMOS input | 0 or VDD | 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 8 |
-| CHOP | CMOS input | 0 or VDD | 1 turns on the chopped mode; held low at power-up |
+| CHOP | CMOS input | 0 or VDD | 1 turns on the chopped mode; held low at power-up until runs/power-up.md shows that it need not be |
 | CLK | CMOS clock input | 4 to 10 MHz, 8 MHz nominal, edges up to 20 ns, duty 40 to 60% | must run while CHOP is 1; may stop while CHOP is 0 |
 
 ## Modes
@@ -86,8 +86,8 @@ We sign off with `signoff run signoff/lepbridgeamp.toml`, which runs every row a
 | model_settling | at most 15% | not measured | 3.17 (tt) | met |
 | model_noise_10hz_10khz | printed | not measured | 23.3 (ss_hot) to 25.2 (tt) | printed (stretch) |
 | supply_rejection | at least 40 dB | 66.7 (ss_cold) | 65.6 (ss_cold) | met (stretch) |
-| input_noise | at most 30 nV/rtHz | 50.3 (ss_hot) | 53.5 (ss_hot) | missed (stretch) |
-| offset_chopped | -100 to 100 uV | not measured | 38.4 (ss_hot) | met |
+| input_noise | at most 30 nV/rtHz | 50.3 (ss_hot) | 53.6 (ss_hot) | missed (stretch) |
+| offset_chopped | -100 to 100 uV | not measured | 44.2 (ss_hot) | met |
 | logic_bench | at most 0 checks | not measured | 0 (tt) | met |
 | logic_reset | at most 0 outputs | not measured | 0 (tt) | met |
 | flow_violations | at most 0 violations | not measured | not measured | pending |
@@ -102,11 +102,11 @@ We sign off with `signoff run signoff/lepbridgeamp.toml`, which runs every row a
 | offset_read | -0.5 to 0.5 mV | -0.0492 (ss_hot) | -0.0513 (ss_hot) | met |
 | offset_read_value | printed | -0.0625 (ff_hot) to 0.0393 (ss_cold) | -0.303 (ff_hot) to -0.115 (ss_cold) | printed (stretch) |
 | monitor_current | 9 to 11 uA | 9.8 (ss_cold) | 10.4 (ff_cold) | met |
-| iddq | -10 to 1000 nA | -2.15 (ss_cold) | 22.8 (ff_cold) | met |
+| iddq | -10 to 1000 nA | -2.15 (ss_cold) | 25.4 (ff_cold) | met |
 | wake | at most 10 us | 2.49 (ss_cold) | 1.94 (ss_cold) | met |
-| chop_ripple | at most 1 mV | not measured | 0.742 (ff_hot sample 29) | met |
-| chop_ripple_clock | at most 1 mV | not measured | 0.239 (ss_cold) | met |
-| gain_error_chopped | -0.5 to 0.5% | not measured | -0.277 (ss_cold) | met |
+| chop_ripple | at most 1 mV | not measured | 0.718 (ff_hot sample 15) | met |
+| chop_ripple_clock | at most 1 mV | not measured | 0.24 (ss_cold) | met |
+| gain_error_chopped | -0.5 to 0.5% | not measured | -0.281 (ss_cold) | met |
 | null_loop_phase_margin | at least 60 deg | not measured | 88.2 (ff_cold) | met |
 | null_loop_gain | at least 46 dB | not measured | 78.9 (ff_hot) | met |
 | null_loop_crossover_low | at least 10 kHz | not measured | 26.4 (ss_hot) | met |
@@ -114,27 +114,29 @@ We sign off with `signoff run signoff/lepbridgeamp.toml`, which runs every row a
 | nuller_input_inp | at most 50 fF | not measured | 31.1 (ss_cold) | met |
 | nuller_input_inn | at most 50 fF | not measured | 31.2 (ss_cold) | met |
 | chop_settling | at most 200 us | not measured | 21.7 (ss_hot) | met |
-| chop_input_range | -100 to 100 uV | not measured | -10.9 (ss_hot) | met |
+| chop_input_range | -100 to 100 uV | not measured | -11.1 (ss_hot) | met |
 | sequencer_transistors | at most 0 cycles | not measured | 0 (tt) | met |
+| sequencer_slow_clock | at most 0 cycles | not measured | 35 (tt) | missed |
+| clock_receiver_transition | at most 1.5 ns | not measured | 0.361 (ss_cold) | met |
 | chop_clear | at most 125 ns | not measured | 1.18 (ss_cold) | met |
 | chop_release | -50 to 50 uV | not measured | 1.86 (ff_cold) | met |
 | supply_current_chopped | at most 160 uA | not measured | 148 (tt) | met |
-| offset_read_chopped | printed | not measured | -30.8 (ss_cold) to 27.9 (ss_hot) | printed (stretch) |
+| offset_read_chopped | printed | not measured | -30.8 (ss_cold) to 27.7 (ss_hot) | printed (stretch) |
 | step_settling_chopped | printed | not measured | 348 (ff_hot) to 509 (ff_cold) | printed (stretch) |
 
 - schematic: runs/signoff-schematic.md, every block from its schematic.
 - extracted: the sign-off run of `make check` (`signoff run signoff/lepbridgeamp.toml`), OTA and ladder extracted from their drawings, the other blocks from their schematics.
 <!-- end of the generated results table -->
 
-Every binding row is met in the extracted run, which ends in SIGNOFF OPEN only for the three flow rows, with the three planted faults of signoff/lepbridgeamp.toml caught.
+Every row of the specification is met in the extracted run. Of our own rows, sequencer_slow_clock is missed (below), and it stands in signoff/pending beside the three flow rows.
 
 With CHOP = 0 the amplifier is today's, with the auxiliary pair and the nuller's input added. The loop bench runs a second pass with the nuller enabled and held in phase 1, and its rows take the worse pass. In the extracted run the nuller's load costs 0.6 deg at gains 2, 4 and 8 (53.8 deg at ff_hot against 54.4 with it off). The gain-8 error, mean and 3 sigma, stays within the review's 0.80% at every corner (-0.596% at ff_hot). The offset sigma reads 1.66 mV at tt, against 1.32 mV in the extracted sign-off run before the auxiliary pair was added. The added devices take their own mismatch draws, so the 30 samples are not those of the earlier run, and a sigma from 30 samples carries a standard error of about 13%. We have not separated that from a real increase.
 
-In the chopped mode the extracted run gives a worst offset, mean and 3 sigma of 30 samples, of +38.4 uV at ss_hot and -32.3 uV at ff_cold, against plus or minus 100 uV. The ripple at OUT is at most 0.742 mV peak to peak at gain 8 (ff_hot, one sample of 30), the gain-8 error with the nulling loop closed is at most -0.277% (ss_cold), and the nulling loop keeps at least 88.2 deg of phase margin with a crossover of 26.4 to 55.3 kHz. runs/chop-floor.md gives the numerical floor of bench chop and the settling left in its 16 us record. The top bench runs the whole circuit with the sequencer as transistors at every corner, first through every GAIN and TM code with CHOP = 0 and then through a chopped sequence. In it the sequencer's PHI and SAMPLE followed the count of CLK edges in every one of the 544 cycles after EN rose, at every corner, the offset settled to within 100 uV of its final value 14.7 to 21.7 us after CHOP rose with the integrator preset 4 mV away, and the offset at gain 1 with INP at 0.2 and 0.7 V stayed within 10.9 uV. CHOP falling with CLK stopped dropped EN within 1.19 ns, and the offset with CHOP = 0 afterwards came back within 1.9 uV of its value before. The supply current with CHOP = 1 is 147.7 uA at tt, 6.5 uA above CHOP = 0, and IDDQ in TM 11 with the sequencer's cells is at most 145 nA (ff_hot). These figures are from the same extracted run. The top bench has no run at a tenth of its reltol, so its microvolt figures have no recorded numerical floor. In runs of an earlier timeline, 1.6 us longer, between a largest step of 10 and of 20 ns at every corner, chop_input_range and chop_release moved by at most 0.2 uV and the fitted offset_read_chopped by up to 1.6 uV (ss_hot). That bounds the step setting only, not reltol.
+In the chopped mode the extracted run gives a worst offset, mean and 3 sigma of 30 samples, of +44.2 uV at ss_hot and -32.2 uV at ss_cold, against plus or minus 100 uV, read at the periodic steady state of the nulling loop. Bench chop finds that state in one run. Two shots of two chopping periods give the drift of the integrator's differential state at two states, the record of eight periods starts from the zero of the line through them, and where that record still drifts a second line step gives a new record (7 of the 150 runs). The post script fails any record whose integrator drifts as more than 1 uV of input offset would make, and the worst record left 0.49 uV. The figure read before the loop had settled was +38.4 and -32.3 uV. runs/chop-floor.md, made before the second line step, puts the numerical floor at 0.46 uV at tt and 0.58 uV at ss_hot (ten samples each, reltol 1e-4 against 1e-5), and a record of 46 us from the static preset within 0.34 and 0.38 uV of the shot figure. The ripple at OUT is at most 0.718 mV peak to peak at gain 8 (ff_hot, one sample of 30), the gain-8 error with the nulling loop closed is at most -0.281% (ss_cold), and the nulling loop keeps at least 88.2 deg of phase margin with a crossover of 26.4 to 55.3 kHz. The top bench runs the whole circuit with the sequencer as transistors at every corner, first through every GAIN and TM code with CHOP = 0 and then through a chopped sequence. In it the sequencer's PHI and SAMPLE followed the count of CLK edges in every one of the 544 cycles after EN rose, at every corner, the offset settled to within 100 uV of its final value 14.7 to 21.7 us after CHOP rose with the integrator preset 4 mV away, and the offset at gain 1 with INP at 0.2 and 0.7 V stayed within 11.1 uV. CHOP falling with CLK stopped dropped EN within 1.19 ns, and the offset with CHOP = 0 afterwards came back within 1.9 uV of its value before. The supply current with CHOP = 1 is 147.7 uA at tt, 6.5 uA above CHOP = 0, and IDDQ in TM 11 with the sequencer's cells is at most 145 nA (ff_hot). These figures are from the same extracted run, in which the top bench's CLK has 2 ns edges. Bench clock runs the whole circuit with CLK at the datasheet's limits, 4 and 10 MHz with 20 ns edges and 60% and 40% duty. The receiver's slowest output edge was 0.36 ns (ss_cold), against the cells' 1.5 ns, but the count went wrong at four corners (row sequencer_slow_clock, pending). At tt at a tenth of the reltol it counted all 46 cycles right (runs/clock-floor.md), so we take the miscount for ngspice's step control, as doc/failures.md records, but that is shown at tt only. The top bench has no run at a tenth of its reltol, so its microvolt figures have no recorded numerical floor. In runs of an earlier timeline, 1.6 us longer, between a largest step of 10 and of 20 ns at every corner, chop_input_range and chop_release moved by at most 0.2 uV and the fitted offset_read_chopped by up to 1.6 uV (ss_hot). That bounds the step setting only, not reltol.
 
 The model (lepbridgeamp/model.py, bench model) fits a two-pole OTA and the ladder tap's pole and zero to the gain-4 loop-gain run at each corner, takes the slew rates from its own gain-1 step, and predicts the 1% settling time of a 200 mV step at gain 4 within 3.17% of the extracted transistors at worst (tt, 320 against 311 ns). Without the tap's pole and zero it was 30% short, as doc/failures.md records. The model is of the amplifier with CHOP = 0. Its fit to the gain-8 .noise spectrum gives 23.3 to 25.2 uV rms from 10 Hz to 10 kHz, referred to the input. These model figures are from the sign-off run of `make check`, with the model's parameters taken from the extracted netlist. doc/datasheet.md gives every row's spread over the corners, the curves and the tester procedure for each TM code and for the chopped offset read, from the same run.
 
-The stretch row input_noise is missed at 53.5 nV/rtHz (ss_hot) against 30, up from 49.9 in the extracted sign-off run before the auxiliary pair, whose current now flows in the mirror M3/M4 (doc/failures.md). A .noise run with device contributions (100 kHz, tt, OTA and ladder extracted) puts nearly all of it in the flicker noise of the twelve fingers of M3 and M4. In the sign-off run signoff notes that the noise bench's operating point converged only through ngspice's transient fallback.
+The stretch row input_noise is missed at 53.6 nV/rtHz (ss_hot) against 30, up from 49.9 in the extracted sign-off run before the auxiliary pair, whose current now flows in the mirror M3/M4 (doc/failures.md). A .noise run with device contributions (100 kHz, tt, OTA and ladder extracted) puts nearly all of it in the flicker noise of the twelve fingers of M3 and M4. The noise bench's operating point now converges by gmin stepping at every corner, with no transient fallback, and its nets lie within 0.03 mV of the top bench's at the same state (runs/noise-point.md).
 
 ## Planted faults
 
@@ -193,7 +195,7 @@ The project needs these tools on the machine:
 | `signoff sim signoff/lepbridgeamp.toml BENCH --corner CORNER` | one bench at one corner, while designing (`--schematic` for the schematics of the drawn blocks) |
 | `signoff extract signoff/ota.toml ota` | LVS of one drawn block in seconds, while drawing |
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores. The chopped mode's runs now take most of the time: bench chop's 150 mismatch runs take about half a CPU-minute each, and the top bench 10 to 18 CPU-minutes a corner (614 s at ss_hot to 1,066 s at ff_cold, each corner run alone by `signoff sim`). `make signoff` in the working tree, with the chopped sequence in a bench of its own (top_chop) and a longer timeline, took 170 CPU-minutes (user plus sys) and 31 minutes on 8 cores, because signoff started that bench only after bench chop. The chopped sequence is now the second part of the top bench, which signoff starts first. A clean clone of commit 0fdc78c took 26 min 0 s on 8 cores and 188.3 CPU-minutes, over CI's 25 minutes and 180 CPU-minutes (doc/failures.md, CI at its CPU limit).
+CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores, and with it a clean clone of commit d1b4291 took 24 min 51 s and 182.1 CPU-minutes on the machine of that time. The machine of the latest runs runs ngspice about 2.9 times slower. On it the clean-clone CI run of commit bcda03b, with bench chop shot to its steady state, ran its benches for 1,034 minutes in all on 8 cores, bench chop's 150 runs for 627 of them and the top bench for 287, with the top bench at ff_cold the longest run at 75 minutes. doc/failures.md (section CI's cost, line by line) gives the budget bench by bench and what the drawings of the other five blocks will add.
 
 ## Repository
 
@@ -211,8 +213,8 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 
 ## Open items
 
-signoff/pending holds four rows and one item of our own. The stretch row input_noise misses its goal (doc/failures.md). The rows flow_violations, flow_slack_slow and flow_slack_fast wait for the sequencer's pass through the kit's stock OpenROAD flow, which is the next work, so the models configuration ends in SIGNOFF OPEN. Every other row of the specification, and every row of our own, is met with the OTA and the ladder extracted.
+signoff/pending holds five rows and one item of our own. The stretch row input_noise misses its goal (doc/failures.md). The rows flow_violations, flow_slack_slow and flow_slack_fast wait for the sequencer's pass through the kit's stock OpenROAD flow, which is the next work, so the models configuration ends in SIGNOFF OPEN. Row sequencer_slow_clock waits for numerics that count right in bench clock at every corner. Every other row of the specification, and every other row of our own, is met with the OTA and the ladder extracted.
 
-CI misses its budget of 25 minutes and 180 CPU-minutes by a few percent, and the time varies with the machine's load. Clean clones of commits 0fdc78c and 82c0dbd, with the same benches, took 26 min 0 s with 188.3 CPU-minutes and 25 min 4 s with 181.7 (doc/failures.md, CI at its CPU limit). In a trial of a shorter top-bench timeline the sequencer miscounted after the TM 01 entry at ff_cold, for a reason not yet found (doc/failures.md).
+CI misses its budget of 25 minutes and 165 CPU-minutes by far on the machine of the latest runs, and a clean clone comes near CI's stop at two hours when the machine is shared (doc/failures.md, CI's cost, line by line). Row sequencer_slow_clock is missed at four corners in bench clock at the bench's own reltol, and counts right at tt at a tenth of it. `make power-up`, the power-up with CHOP tied to VDD, has not yet finished at every corner, so the datasheet keeps the rule that the host holds CHOP low at power-up.
 
 The model (lepbridgeamp/model.py) is of the amplifier with CHOP = 0 and has not yet gained the chopped mode's residual offset, ripple and folded noise estimate. The item undrawn_blocks stands for the bias bank, the gain decoder, the test multiplexer, the nuller and the chopper driver, which are not drawn yet, so the whole-circuit rows run on their schematics with estimated wire loads, and signoff labels those rows "on the schematic" although the OTA and the ladder in them are extracted.

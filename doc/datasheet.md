@@ -35,7 +35,7 @@ The nuller senses INP_INT and INN through its input chopper and steers the OTA's
 | TM1, TM0 | CMOS input | 0 or VDD | must be driven |
 | GAIN1, GAIN0 | CMOS input | 0 or VDD | must be driven |
 | CHOP | CMOS input | 0 or VDD | 1 turns on the chopped mode; must be driven, and held low at power-up |
-| CLK | CMOS clock input | 0 or VDD, 4 to 10 MHz, 8 MHz nominal | must run while CHOP is 1; may stop while CHOP is 0 |
+| CLK | CMOS clock input | 0 or VDD, 4 to 10 MHz, 8 MHz nominal, edges up to 20 ns, duty 40 to 60% | must run while CHOP is 1; may stop while CHOP is 0 |
 
 ## Modes
 
@@ -62,20 +62,22 @@ The nuller senses INP_INT and INN through its input chopper and steers the OTA's
 
 The nuller is a small PMOS pair whose inputs and outputs are chopped at f_CLK/8 (1 MHz at 8 MHz), into a fully differential folded-cascode integrator with its own common-mode loop. A sample-and-hold passes the integrator's outputs to NULLP and NULLN once a half period, at the middle of each half, where the integrator's triangle crosses its mean. NULLP and NULLN drive an auxiliary pair in the OTA whose drains join the main pair's, so the loop pulls the main pair's offset and the nuller's own to zero. The main loop and its compensation are untouched, so the rows of normal operation hold in either mode.
 
-The sequencer divides CLK by eight. PHI is count bit 2, and SAMPLE is high through counts 1 and 5. Only the entry is synchronised, by two flops, so EN rises on the second CLK edge after CHOP. CHOP low, TM 10 or power-down clears every flop at once without a clock. EN low clamps NULLP to NULLN and resets the integrator. The chopper driver makes non-overlapping PH1 and PH2 with a gap of 2 to 5 ns and the hold pulse, and a PD-switched header supplies it and the sequencer's cells, so that IDDQ stays at leakage.
+A receiver with hysteresis in the chopper driver squares CLK up for the sequencer's cells, whose Liberty allows at most 1.5 ns of input transition, so a host clock may have edges of up to 20 ns. The sequencer divides CLK by eight. PHI is count bit 2, and SAMPLE is high through counts 1 and 5. Only the entry is synchronised, by two flops, so EN rises on the second CLK edge after CHOP. CHOP low, TM 10 or power-down clears every flop at once without a clock. EN low clamps NULLP to NULLN and resets the integrator. The chopper driver makes non-overlapping PH1 and PH2 with a gap of 2 to 5 ns and the hold pulse, and a PD-switched header supplies it and the sequencer's cells, so that IDDQ stays at leakage.
 
 | quantity | figure | limit |
 |---|---|---|
-| offset with CHOP = 1, gain 8, mean and 3 sigma of 30 samples | 38.4 uV at ss_hot | -100 to 100 uV |
-| ripple at OUT, gain 8, CLK 8 MHz, 30 samples | 0.742 mV at ff_hot sample 29 | at most 1 mV |
-| ripple at OUT, gain 8, CLK 4 and 10 MHz | 0.239 mV at ss_cold | at most 1 mV |
+| offset with CHOP = 1, gain 8, mean and 3 sigma of 30 samples | 44.2 uV at ss_hot | -100 to 100 uV |
+| ripple at OUT, gain 8, CLK 8 MHz, 30 samples | 0.718 mV at ff_hot sample 15 | at most 1 mV |
+| ripple at OUT, gain 8, CLK 4 and 10 MHz | 0.24 mV at ss_cold | at most 1 mV |
 | settling from CHOP rising to within 100 uV of the final offset | 21.7 us at ss_hot | at most 200 us |
-| offset with CHOP = 1, gain 1, INP at 0.2 and 0.7 V | -10.9 uV at ss_hot | -100 to 100 uV |
-| gain-8 error with CHOP = 1, mean and 3 sigma of 30 samples | -0.277% at ss_cold | -0.5 to 0.5% |
+| offset with CHOP = 1, gain 1, INP at 0.2 and 0.7 V | -11.1 uV at ss_hot | -100 to 100 uV |
+| gain-8 error with CHOP = 1, mean and 3 sigma of 30 samples | -0.281% at ss_cold | -0.5 to 0.5% |
 | supply current with CHOP = 1, tt | 148 uA at tt | at most 160 uA |
 | nulling-loop phase margin | 88.2 deg at ff_cold | at least 60 deg |
 | nulling-loop gain at DC | 78.9 dB at ff_hot | at least 46 dB |
 | EN falling after CHOP with CLK stopped | 1.18 ns at ss_cold | at most 125 ns |
+| wrong sequencer cycles, CLK at 4 and 10 MHz with 20 ns edges and 60% and 40% duty | 35 cycles at tt | at most 0 cycles |
+| slowest edge of the CLK receiver's output, CLK edges of 20 ns | 0.361 ns at ss_cold | at most 1.5 ns |
 | gain-4 step settling with CHOP = 1 (printed) | 348 (ff_hot) to 509 (ff_cold) ns | printed |
 
 CLK must keep running while CHOP is 1. If it stops, the hold keeps its last level and the integrator drifts. The error is then bounded by the aux pair's full steer, its 3 uA tail over the main pair's gm1 of about 0.45 mS, so about 7 mV at the input by hand calculation. A change of GAIN or TM while chopping upsets the nulling loop for about its settling time.
@@ -101,8 +103,8 @@ Each row gives the least and the greatest figure over the five corners (tt at 1.
 | model_settling | 1% settling time after a 200 mV output step at gain 4, model against transistors | 1.13% | 3.17% | 3.17% | at most 15% | model |
 | model_noise_10hz_10khz | input-referred noise integrated from 10 Hz to 10 kHz at gain 8, reported by the model (stretch) | 23.3 uV rms | 25.2 uV rms | 25.2 uV rms | printed | model |
 | supply_rejection | input-referred supply rejection at 100 kHz, gain 8 (stretch) | 65.6 dB | 70.9 dB | 72.1 dB | at least 40 dB | extracted |
-| input_noise | input-referred noise density at 100 kHz, gain 8, estimated from .noise (stretch) | 50.5 nV/rtHz | 53.3 nV/rtHz | 53.5 nV/rtHz | at most 30 nV/rtHz | extracted |
-| offset_chopped | input-referred offset with CHOP = 1, gain 8, INP at REF, averaged over whole chopping periods once the nulling loop has settled, mean plus and minus 3 sigma of a fixed-seed mismatch run | -32.3 uV | -2.39 uV | 38.4 uV | -100 to 100 uV | extracted |
+| input_noise | input-referred noise density at 100 kHz, gain 8, estimated from .noise (stretch) | 50.5 nV/rtHz | 53.3 nV/rtHz | 53.6 nV/rtHz | at most 30 nV/rtHz | extracted |
+| offset_chopped | input-referred offset with CHOP = 1, gain 8, INP at REF, averaged over whole chopping periods once the nulling loop has settled, mean plus and minus 3 sigma of a fixed-seed mismatch run | -32.2 uV | -2.99 uV | 44.2 uV | -100 to 100 uV | extracted |
 | logic_bench | self-checking bench of the chopper sequencer around its reference model, failed checks | 0 checks | 0 checks | 0 checks | at most 0 checks | RTL |
 | logic_reset | outputs of the chopper sequencer that are unknown after reset in Icarus | 0 outputs | 0 outputs | 0 outputs | at most 0 outputs | RTL |
 | flow_violations | routing, DRC and antenna violations left by the kit's stock OpenROAD flow on the chopper sequencer | | | | at most 0 violations | pending |
@@ -117,11 +119,11 @@ Each row gives the least and the greatest figure over the five corners (tt at 1.
 | offset_read | TEST - REF in TM 01 with the bridge at REF + 50 mV and GAIN 11, less the offset read at gain 1 in normal mode | -0.0513 mV | -0.0309 mV | -0.0214 mV | -0.5 to 0.5 mV | extracted |
 | offset_read_value | TEST - REF in TM 01, as the tester reads it (stretch) | -0.303 mV | -0.193 mV | -0.115 mV | printed | extracted |
 | monitor_current | current out of TEST in TM 10 with the tester holding it at 0.6 V | 10.2 uA | 10.3 uA | 10.4 uA | 9 to 11 uA | extracted |
-| iddq | VDD current in TM 11, 15 to 20 us after entry | 22.8 nA | 23.8 nA | 145 nA | -10 to 1000 nA | extracted |
+| iddq | VDD current in TM 11, 15 to 20 us after entry | 25.4 nA | 26.6 nA | 146 nA | -10 to 1000 nA | extracted |
 | wake | TM 11 to 00 at gain 8 until OUT stays within 1 mV of its final value | 0.966 us | 1.79 us | 1.94 us | at most 10 us | extracted |
-| chop_ripple | OUT peak to peak over the 8 chopping periods of bench chop, gain 8, CLK 8 MHz, every sample | 0.0527 mV |  | 0.742 mV | at most 1 mV | extracted |
-| chop_ripple_clock | OUT peak to peak at gain 8 with the sequencer as transistors, the worse of CLK 4 and 10 MHz | 0.0607 mV | 0.0993 mV | 0.239 mV | at most 1 mV | extracted |
-| gain_error_chopped | gain 8 with the nulling loop closed, inputs at REF plus and minus 50 mV, mean plus and minus 3 sigma of a fixed-seed mismatch run | -0.277% | -0.039% | 0.215% | -0.5 to 0.5% | extracted |
+| chop_ripple | OUT peak to peak over the 8 chopping periods of bench chop, gain 8, CLK 8 MHz, every sample | 0.0908 mV |  | 0.718 mV | at most 1 mV | extracted |
+| chop_ripple_clock | OUT peak to peak at gain 8 with the sequencer as transistors, the worse of CLK 4 and 10 MHz | 0.0606 mV | 0.101 mV | 0.24 mV | at most 1 mV | extracted |
+| gain_error_chopped | gain 8 with the nulling loop closed, inputs at REF plus and minus 50 mV, mean plus and minus 3 sigma of a fixed-seed mismatch run | -0.281% | -0.0389% | 0.206% | -0.5 to 0.5% | extracted |
 | null_loop_phase_margin | nulling loop with the chopper held in each phase, Tian probe at NULLP and NULLN, the worse phase | 88.2 deg | 88.6 deg | 88.7 deg | at least 60 deg | extracted |
 | null_loop_gain | nulling loop gain at 0.1 Hz, the worse phase | 78.9 dB | 81.1 dB | 81.4 dB | at least 46 dB | extracted |
 | null_loop_crossover_low | nulling loop unity-gain frequency, the lower phase | 26.4 kHz | 35.6 kHz | 55.3 kHz | at least 10 kHz | extracted |
@@ -129,15 +131,17 @@ Each row gives the least and the greatest figure over the five corners (tt at 1.
 | nuller_input_inp | capacitance that the nuller adds at INP_INT, pair gates and switches, the worse phase | 28.8 fF | 30 fF | 31.1 fF | at most 50 fF | extracted |
 | nuller_input_inn | capacitance that the nuller adds at INN, pair gates and switches, the worse phase | 28.8 fF | 30.1 fF | 31.2 fF | at most 50 fF | extracted |
 | chop_settling | from CHOP rising, with the integrator preset 4 mV from its null, until the input offset stays within 100 uV of its final value | 14.7 us | 19.7 us | 21.7 us | at most 200 us | extracted |
-| chop_input_range | input offset with CHOP = 1 at gain 1, INP at 0.2 V and at 0.7 V, the one farther from zero | -10.9 uV | 0.987 uV | 1.08 uV | -100 to 100 uV | extracted |
+| chop_input_range | input offset with CHOP = 1 at gain 1, INP at 0.2 V and at 0.7 V, the one farther from zero | -11.1 uV | 0.849 uV | 1.09 uV | -100 to 100 uV | extracted |
 | sequencer_transistors | clock cycles of the chopped run in which the sequencer's PHI or SAMPLE, as the kit's transistors, differ from the count of CLK edges | 0 cycles | 0 cycles | 0 cycles | at most 0 cycles | extracted |
-| chop_clear | from CHOP falling with CLK stopped until the sequencer's EN falls, within one cycle of CLK at 8 MHz | 0.536 ns | 0.715 ns | 1.18 ns | at most 125 ns | extracted |
+| sequencer_slow_clock | clock cycles in which the sequencer's PHI or SAMPLE, as the kit's transistors, differ from the count of CLK edges, with CLK at 4 and 10 MHz, 20 ns edges and 60% and 40% duty | 0 cycles | 35 cycles | 35 cycles | at most 0 cycles | extracted |
+| clock_receiver_transition | slowest 10 to 90% edge of the CLK receiver's output at the sequencer's clock pins, with CLK edges of 20 ns, against the cells' Liberty limit on input transition | 0.187 ns | 0.252 ns | 0.361 ns | at most 1.5 ns | extracted |
+| chop_clear | from CHOP falling with CLK stopped until the sequencer's EN falls, within one cycle of CLK at 8 MHz | 0.536 ns | 0.716 ns | 1.18 ns | at most 125 ns | extracted |
 | chop_release | input offset at gain 8 after CHOP falls with CLK stopped, less the offset before CHOP first rose | 0.418 uV | 1.26 uV | 1.86 uV | -50 to 50 uV | extracted |
 | supply_current_chopped | current from VDD with CHOP = 1 and CLK at 8 MHz, gain 8, sequencer as transistors | 148 uA | 148 uA | 148 uA | at most 160 uA | extracted |
-| offset_read_chopped | TEST - REF in TM 01 with CHOP = 1, as the tester reads it into 1 MOhm in parallel with 50 pF (stretch) | -30.8 uV | -6.48 uV | 27.9 uV | printed | extracted |
+| offset_read_chopped | TEST - REF in TM 01 with CHOP = 1, as the tester reads it into 1 MOhm in parallel with 50 pF (stretch) | -30.8 uV | -6.4 uV | 27.7 uV | printed | extracted |
 | step_settling_chopped | 1% settling of a 200 mV output step at gain 4 with CHOP = 1 and CLK at 8 MHz, the slower edge, for comparison with the model bench's transistor run at CHOP = 0 (stretch) | 348 ns | 391 ns | 509 ns | printed | extracted |
 
-The stretch rows gate nothing. The input noise at 100 kHz misses its 30 nV/rtHz goal (53.5 nV/rtHz at ss_hot). Most of it is flicker noise. The model's fit gives a flicker term falling as 1/f^0.84 whose corner lies above 100 kHz, and a .noise run of the first cut with device contributions placed it in the mirror M3/M4. The noise integrated from 10 Hz to 10 kHz at gain 8 is 23.3 (ss_hot) to 25.2 (tt) uV rms referred to the input, from the model's fit to the .noise spectrum. The supply rejection at 100 kHz is met (65.6 dB at ss_cold).
+The stretch rows gate nothing. The input noise at 100 kHz misses its 30 nV/rtHz goal (53.6 nV/rtHz at ss_hot). Most of it is flicker noise. The model's fit gives a flicker term falling as 1/f^0.84 whose corner lies above 100 kHz, and a .noise run of the first cut with device contributions placed it in the mirror M3/M4. The noise integrated from 10 Hz to 10 kHz at gain 8 is 23.3 (ss_hot) to 25.2 (tt) uV rms referred to the input, from the model's fit to the .noise spectrum. The supply rejection at 100 kHz is met (65.6 dB at ss_cold).
 
 ## Curves
 
@@ -194,7 +198,7 @@ An offset of tens of millivolts points to a pair finger on the wrong input or a 
 1. With CLK running at 8 MHz, set CHOP to 1 and TM to 01.
 2. Wait 50 us. Entering TM 01 moves the OTA's input and gain, which upsets the nulling loop by about 2 mV at the input. The loop settles with a time constant of up to 5.8 us (the top bench at ss_hot), so within 10 uV after about 32 us.
 3. Disconnect the 1 MOhm load or switch the voltmeter to high impedance, and read TEST - REF averaged over at least 8 us, a whole number of chopping periods, or through a filter below 100 kHz. Into 1 MOhm the TEST gate drops up to 0.0324 mV at ss_hot, as large as the chopped offset itself.
-4. The reading must lie within plus or minus 100 uV. The top bench stays in TM 01 with CHOP = 1 for 14 us only and reads into the 1 MOhm load. It fits the settling of its period means and gives the settled value, -30.8 (ss_cold) to 27.9 (ss_hot) uV, while its last period still reads up to about 180 uV.
+4. The reading must lie within plus or minus 100 uV. The top bench stays in TM 01 with CHOP = 1 for 14 us only and reads into the 1 MOhm load. It fits the settling of its period means and gives the settled value, -30.8 (ss_cold) to 27.7 (ss_hot) uV, while its last period still reads up to about 180 uV.
 
 A reading of millivolts points to a dead nulling loop: CLK not reaching the sequencer, a nuller switch stuck, or the aux pair open. Compare with the TM 01 reading at CHOP = 0, which gives the untrimmed offset.
 
@@ -209,7 +213,7 @@ No current points to a dead bias (IBIAS open, or VBP held at VDD by a power-down
 ### TM 11, power-down and IDDQ
 
 1. Set TM to 11. VBP and VCP go to VDD and the gate of M6 to VSS, so only leakage flows.
-2. Wait 15 us, then read the VDD current. It must be -10 to 1000 nA (worst 22.8 nA at ff_cold).
+2. Wait 15 us, then read the VDD current. It must be -10 to 1000 nA (worst 25.4 nA at ff_cold).
 3. Set TM to 00 with GAIN at 11 and read how long OUT takes to settle within 1 mV. It must be at most 10 us (worst 1.94 us at ss_cold).
 
 A high IDDQ points to a leaking device or a gate that power-down leaves floating. A slow wake points to the bias start-up or to the well of the input pair.
@@ -222,5 +226,5 @@ A high IDDQ points to a leaking device or a gate that power-down leaves floating
 - Extraction is capacitance only. Wire resistance in the ladder's current path and the REF route is estimated by hand in doc/sizing.md.
 - The crossings of the ranges (runs/crossings.md) were run on the schematic only, before the chopped mode.
 - ngspice devices are silent in transient, so noise comes from .noise alone, and the chopped mode's noise is not simulated. The model is of the amplifier with CHOP = 0, and has not yet gained the chopped mode's residual offset, ripple and folded noise estimate.
-- The chopped offset is taken from a 16 us record started near the null, and the nulling loop is still settling in it by a few microvolts, as runs/chop-floor.md gives.
+- The chopped offset is taken from eight periods that start at the periodic steady state which bench chop shoots to. runs/chop-floor.md gives its numerical floor and its distance from a long record, on ten samples at tt and ss_hot. The top bench's microvolt figures have no run at a tenth of their reltol.
 - There are no pads, no ESD structures and no trim.

@@ -252,7 +252,7 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
 - **Seen:** the design review's whole-circuit case with CLK at 8 MHz, 10 ns edges and 45% duty at the benches' reltol of 1e-4: PHI lasted 5 to 12 clocks instead of 8 at every corner. The cells' Liberty allows at most 1.5 ns of input transition, and the pin's edge, through 1 kOhm and the pad route, was several times that.
 - **Cause:** the sequencer's clock pins took CLK from the pin directly, so the count rested on edges that no corner of the cells was characterised for, and on step control across each slow edge.
-- **Fix:** a receiver in the chopper driver on VDDL, a Schmitt trigger of stacked 2/0.25 um pfets and 1/0.25 um nfets with feedback devices, and a buffer into CLK_SEQ. In a scratch bench of the receiver alone at the five corners (a slow triangle, and 4 MHz with 20 ns edges through 1 kOhm into 15 fF) its thresholds were 1.00 to 1.20 V rising and 0.45 to 0.73 V falling, its hysteresis 0.43 to 0.61 V, its output edges 0.14 to 0.27 ns and its delay about 3.5 ns. The top bench's 4 and 10 MHz trains now run with 20 ns edges at 60% and 40% duty, row clock_receiver_transition holds the receiver's slowest output edge to 1.5 ns, and `make clock-floor` runs those trains at tt at a tenth of the reltol (runs/clock-floor.md).
+- **Fix:** a receiver in the chopper driver on VDDL, a Schmitt trigger of stacked 2/0.25 um pfets and 1/0.25 um nfets with feedback devices, and a buffer into CLK_SEQ. In a scratch bench of the receiver alone at the five corners (a slow triangle, and 4 MHz with 20 ns edges through 1 kOhm into 15 fF) its thresholds were 1.00 to 1.20 V rising and 0.45 to 0.73 V falling, its hysteresis 0.43 to 0.61 V, its output edges 0.14 to 0.27 ns and its delay about 3.5 ns. Bench clock runs the whole circuit with CLK at 4 and 10 MHz, 20 ns edges and 60% and 40% duty (below, Sequencer cleared by slow CLK edges in ngspice), row clock_receiver_transition holds the receiver's slowest output edge to 1.5 ns, and `make clock-floor` runs bench clock at tt at a tenth of the reltol (runs/clock-floor.md).
 
 ### Chopped offset read before the nulling loop had settled
 
@@ -273,3 +273,25 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Seen:** the clean-clone CI run of commit c6f7413, top bench, OTA and ladder extracted: EN fell and rose again during the 4 and 10 MHz trains with 20 ns edges at every corner, 3 to 21 times, and at ss_hot the post script found no whole chopping period in the 4 MHz window and stopped. At tt the count check still passed, because it ran only to EN's first fall, over 205 of the 544 cycles. In the saved points the flops changed state, or were cleared together, within one step of 0.6 to 0.7 ns while the pin's CLK ramped through about 0.6 V rising or 1.1 V falling, with CLK_SEQ steady.
 - **Cause:** step control. A scratch deck of the chopper driver and the sequencer alone, on the netlist that signoff had generated, with the same trains and the bench's options, was cleared and miscounted at ss_hot in the same way. It counted all 98 cycles right at reltol 1e-5, or at reltol 1e-4 with chgtol 1e-15 or 1e-16. The cells' inner nodes hold about 1 fC, a tenth of ngspice's default chgtol, so the truncation test does not see a flop flip within a step. A maximum step of 1 ns did not cure it (21 wrong cycles), nor did gear integration (46), nor the sparse solver in place of KLU. A version with the receiver's Schmitt stage on a header of its own, so that its crossover current left VDDL, was still cleared (7 wrong cycles), so that current does not cause it.
 - **Fix:** the slow-clock case moved to bench clock, a whole-circuit run of 9 us with CLK at 4 and 10 MHz, 20 ns edges and 60% and 40% duty from before CHOP rises, at chgtol 1e-15. In the scratch deck chgtol 1e-15 took twice the time points of the default, so the top bench, whose chopped part is 70 us long, keeps the default, and its 4 and 10 MHz trains are back to 2 ns edges. The top bench's count check now runs to CHOP's fall whatever EN does, so a clear or a new entry counts as wrong cycles.
+- **Not yet met:** in the clean-clone CI run of commit bcda03b, bench clock counted right at ss_hot only. At tt, ss_cold, ff_cold and ff_hot 32 to 35 of 46 or 47 cycles were wrong, and at every one of those corners but ss_cold EN fell and rose again three to five times with CHOP high. The scratch deck that chgtol 1e-15 had cured held only the chopper driver and the sequencer, and the bench was tried at ss_hot alone before the run. `make clock-floor`, bench clock at tt at reltol 1e-5 with chgtol 1e-15, counted all 46 cycles right (runs/clock-floor.md), so we still take the miscount for step control, but that is shown at tt only. Row sequencer_slow_clock stands in signoff/pending with its figure. The next step is a run of bench clock at a tenth of the reltol at the other four corners, and its cost against CI's time.
+
+### CI's cost, line by line
+
+- **Seen:** the clean-clone CI runs of commits c6f7413 and bcda03b took about 99 and 140 minutes on 8 cores of this machine, against the 25 minutes and 165 CPU-minutes that the chopped mode's work set. The second shared the machine with `make power-up` and `make clock-floor` for its second half.
+- **Extracted nodes:** the top bench cut at 205 us at ff_cold, run alone outside signoff on the netlists that signoff had generated, took 1,133 s of CPU with the OTA and ladder extracted (4,432 equations, 33,889 time points, 184,423 Newton iterations) and 800 s on their schematics (3,275 equations, 33,878 time points, 188,301 iterations). The time points and iterations are the same, and the CPU grows with the equations, 1.42 times for 1.35 times. Two samples of bench chop at ff_cold took 373 s extracted against 236 s on the schematic (1.58 times), run beside other work.
+- **This machine:** one sample of bench chop as committed before the shooting took 89 s of CPU at tt alone, against 31 s on the machine where the budget was set, so this machine runs ngspice about 2.9 times slower. The figures below are from this machine.
+- **Today, by bench:** wall time of each run from its netlist to its post log in the CI run of commit bcda03b, one thread a run, so close to its CPU time on a full machine:
+
+  | bench | runs | minutes, all runs | longest run, minutes |
+  |---|---|---|---|
+  | chop | 150 | 627 | 8.4 |
+  | top | 5 | 287 | 75.1 |
+  | clock | 5 | 56 | 13.1 |
+  | gain8 | 150 | 20 | 0.3 |
+  | icmr | 5 | 15 | 4.9 |
+  | slew, nuller_input, loop, testbuf, offset, null_loop, well_pnp, noise, loop_test, supply and psrr | 76 | 30 | 2.0 |
+  | all | 391 | 1,034 | |
+
+  Bench chop's runs grew from about 0.5 to about 4.2 minutes each, 2.9 times from the machine and the rest from trtol 20 (about 40%), the shots and the second line step, and the load of `make power-up` beside it. The ota and ladder configurations take a few minutes beside the models configuration.
+- **Drawings to come:** the OTA's 111 and the ladder's 32 schematic devices added 1,157 equations when extracted. The bias bank (13 devices), decoder (36), test multiplexer (39), nuller (102) and chopper driver (124) hold 314 more. At the same rate they would add about 2,500 equations to the top cell's 4,432, about 55% more CPU for every whole-circuit run, and the nuller and chopper driver about 40% more for each run of bench chop. We take 20 to 70% as the range until each block is drawn.
+- **Not met:** CI's time and CPU budget. On this machine a clean clone takes 100 to 140 minutes on 8 cores, over CI's stop at two hours when the machine is shared, and it would take far longer on 2 cores. No saving was made that shortens a settled window or drops a sample or corner.
