@@ -195,7 +195,7 @@ The project needs these tools on the machine:
 | `signoff sim signoff/lepbridgeamp.toml BENCH --corner CORNER` | one bench at one corner, while designing (`--schematic` for the schematics of the drawn blocks) |
 | `signoff extract signoff/ota.toml ota` | LVS of one drawn block in seconds, while drawing |
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores, and with it a clean clone of commit d1b4291 took 24 min 51 s and 182.1 CPU-minutes on the machine of that time. The machine of the latest runs runs ngspice about 2.9 times slower. On it the clean-clone CI run of commit bcda03b, with bench chop shot to its steady state, ran its benches for 1,034 minutes in all on 8 cores, bench chop's 150 runs for 627 of them and the top bench for 287, with the top bench at ff_cold the longest run at 75 minutes. doc/failures.md (section CI's cost, line by line) gives the budget bench by bench and what the drawings of the other five blocks will add.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores, and with it a clean clone of commit d1b4291 took 24 min 51 s and 182.1 CPU-minutes on the machine of that time. The machine of the latest runs runs ngspice about 2.9 times slower. On it the clean-clone CI run of commit bcda03b, with bench chop shot to its steady state, took 144 min 16 s on 8 cores and 839 CPU-minutes, sharing the machine with `make power-up`. Its benches ran for 1,034 minutes in all, bench chop's 150 runs for 627 of them and the top bench for 287, with the top bench at ff_cold the longest run at 75 minutes. doc/failures.md (section CI's cost, line by line) gives the budget bench by bench and what the drawings of the other five blocks will add.
 
 ## Repository
 

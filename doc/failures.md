@@ -277,7 +277,7 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
 ### CI's cost, line by line
 
-- **Seen:** the clean-clone CI runs of commits c6f7413 and bcda03b took about 99 and 140 minutes on 8 cores of this machine, against the 25 minutes and 165 CPU-minutes that the chopped mode's work set. The second shared the machine with `make power-up` and `make clock-floor` for its second half.
+- **Seen:** CI's run of commit c6f7413 failed after 99 minutes (5,957 s). Our clean-clone CI run of commit bcda03b took 144 min 16 s on 8 cores and 839 CPU-minutes (832 min 58 s user, 5 min 54 s sys), against the 25 minutes and 165 CPU-minutes that the chopped mode's work set. It shared the machine throughout with `make power-up` and `make clock-floor`, at low priority for its first hour. It failed only on the three flow rows and sequencer_slow_clock, with the three planted faults caught.
 - **Extracted nodes:** the top bench cut at 205 us at ff_cold, run alone outside signoff on the netlists that signoff had generated, took 1,133 s of CPU with the OTA and ladder extracted (4,432 equations, 33,889 time points, 184,423 Newton iterations) and 800 s on their schematics (3,275 equations, 33,878 time points, 188,301 iterations). The time points and iterations are the same, and the CPU grows with the equations, 1.42 times for 1.35 times. Two samples of bench chop at ff_cold took 373 s extracted against 236 s on the schematic (1.58 times), run beside other work.
 - **This machine:** one sample of bench chop as committed before the shooting took 89 s of CPU at tt alone, against 31 s on the machine where the budget was set, so this machine runs ngspice about 2.9 times slower. The figures below are from this machine.
 - **Today, by bench:** wall time of each run from its netlist to its post log in the CI run of commit bcda03b, one thread a run, so close to its CPU time on a full machine:
@@ -294,4 +294,4 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
   Bench chop's runs grew from about 0.5 to about 4.2 minutes each, 2.9 times from the machine and the rest from trtol 20 (about 40%), the shots and the second line step, and the load of `make power-up` beside it. The ota and ladder configurations take a few minutes beside the models configuration.
 - **Drawings to come:** the OTA's 111 and the ladder's 32 schematic devices added 1,157 equations when extracted. The bias bank (13 devices), decoder (36), test multiplexer (39), nuller (102) and chopper driver (124) hold 314 more. At the same rate they would add about 2,500 equations to the top cell's 4,432, about 55% more CPU for every whole-circuit run, and the nuller and chopper driver about 40% more for each run of bench chop. We take 20 to 70% as the range until each block is drawn.
-- **Not met:** CI's time and CPU budget. On this machine a clean clone takes 100 to 140 minutes on 8 cores, over CI's stop at two hours when the machine is shared, and it would take far longer on 2 cores. No saving was made that shortens a settled window or drops a sample or corner.
+- **Not met:** CI's time and CPU budget. CI's run of commit c6f7413 took 99 minutes, and ours of commit bcda03b, which adds bench clock and the second line step, 144 minutes on a shared machine, near or over CI's stop at two hours. On 2 cores it would take several times as long. No saving was made that shortens a settled window or drops a sample or corner.
