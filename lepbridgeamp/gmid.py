@@ -84,8 +84,8 @@ def run(device, corner, library):
     folder = TABLES / "run" / f"{device}_{corner['name']}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.spice").write_text(deck(device, corner, library))
-    result = subprocess.run(["ngspice", "-b", "sweep.spice"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
+    # No time-out: a sweep is a fixed count of points, and a wall-clock limit failed on a loaded machine
+    result = subprocess.run(["ngspice", "-b", "sweep.spice"], cwd=folder, capture_output=True, text=True)
     (folder / "sweep.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise RuntimeError(f"ngspice failed for {device} at {corner['name']}; see {folder / 'sweep.log'}")

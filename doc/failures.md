@@ -295,3 +295,9 @@ The entries below were met while the chopped mode was built. Unless an entry say
   Bench chop's runs grew from about 0.5 to about 4.2 minutes each, 2.9 times from the machine and the rest from trtol 20 (about 40%), the shots and the second line step, and the load of `make power-up` beside it. The ota and ladder configurations take a few minutes beside the models configuration.
 - **Drawings to come:** the OTA's 111 and the ladder's 32 schematic devices added 1,157 equations when extracted. The bias bank (13 devices), decoder (36), test multiplexer (39), nuller (102) and chopper driver (124) hold 314 more. At the same rate they would add about 2,500 equations to the top cell's 4,432, about 55% more CPU for every whole-circuit run, and the nuller and chopper driver about 40% more for each run of bench chop. We take 20 to 70% as the range until each block is drawn.
 - **Not met:** CI's time and CPU budget. CI's run of commit c6f7413 took 99 minutes, and ours of commit bcda03b, which adds bench clock and the second line step, 144 minutes on a shared machine, near or over CI's stop at two hours. On 2 cores it would take several times as long. No saving was made that shortens a settled window or drops a sample or corner.
+
+### gm/ID sweeps timed out on a loaded machine
+
+- **Seen:** `make` in a fresh clone with an empty HOME, run at low priority beside the clean-clone CI run of commit bcda03b and `make power-up`: all ten gm/ID sweeps stopped at their 600 s time-out and make failed before any bench.
+- **Cause:** lepbridgeamp/gmid.py limited each ngspice sweep by wall-clock time, which a loaded machine stretches without bound.
+- **Fix:** the sweeps have no time-out; each is a fixed count of points. `make` has not been run again in a fresh clone since, so finding 48's check of the README's first command is not done.
