@@ -483,5 +483,7 @@ undrawn_blocks.
        depend on the layouts they simulate.
      - serious
      - Every target that simulates depends on the layouts and the sequencer's netlist.
-     - make and make check in a fresh clone with an empty HOME (doc/failures.md, section CI's
-       cost, line by line).
+     - make check in the clean-clone CI run of commit bcda03b, with an empty HOME. make in a
+       fresh clone first failed on the gm/ID sweeps' time-out on a loaded machine (doc/failures.md,
+       gm/ID sweeps timed out on a loaded machine); its rerun had not finished at the time of
+       writing.
