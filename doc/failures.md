@@ -300,4 +300,10 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
 - **Seen:** `make` in a fresh clone with an empty HOME, run at low priority beside the clean-clone CI run of commit bcda03b and `make power-up`: all ten gm/ID sweeps stopped at their 600 s time-out and make failed before any bench.
 - **Cause:** lepbridgeamp/gmid.py limited each ngspice sweep by wall-clock time, which a loaded machine stretches without bound.
-- **Fix:** the sweeps have no time-out; each is a fixed count of points. `make` has not been run again in a fresh clone since, so finding 48's check of the README's first command is not done.
+- **Fix:** the sweeps have no time-out; each is a fixed count of points. `make` in a fresh clone of commit f141400 then built the tables, the sizing report, both layouts and the sequencer and started the top bench at tt, and was stopped there after 33 minutes for want of time, so finding 48's check of the README's first command is not finished.
+
+### Power-up with CHOP high not finished
+
+- **Seen:** `make power-up`, the whole circuit powering up with CHOP tied to VDD at all five corners, ran each corner for 88 minutes of CPU without finishing its 60 us and was stopped. An earlier attempt had stopped at its time-out of 120 minutes.
+- **Cause:** the 10 us supply ramp with the sequencer's cells switching, and 50 us of chopping with the cells as transistors, cost more than a top bench a corner on this machine.
+- **Fix:** none yet. runs/power-up.md is not made, and the datasheet keeps the rule that the host holds CHOP low at power-up.
