@@ -457,7 +457,8 @@ undrawn_blocks.
      - make power-up runs the whole circuit powering up with CHOP tied to VDD and CLK running,
        at every corner, checks the count against the best-fitting start and reads the chopped
        offset after it. Until it has, the datasheet keeps the rule.
-     - runs/power-up.md, not yet made: the runs did not finish at every corner.
+     - Not covered yet: runs/power-up.md is not made, since the runs did not finish
+       (doc/failures.md, Power-up with CHOP high not finished).
    * - 46
      - The models configuration's no_liberty reason said there was no logic, and make printed
        its table without the rows' names.
@@ -485,5 +486,5 @@ undrawn_blocks.
      - Every target that simulates depends on the layouts and the sequencer's netlist.
      - make check in the clean-clone CI run of commit bcda03b, with an empty HOME. make in a
        fresh clone first failed on the gm/ID sweeps' time-out on a loaded machine (doc/failures.md,
-       gm/ID sweeps timed out on a loaded machine); its rerun had not finished at the time of
-       writing.
+       gm/ID sweeps timed out on a loaded machine); its rerun reached the top bench and was
+       stopped there unfinished.

@@ -215,6 +215,6 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 
 signoff/pending holds five rows and one item of our own. The stretch row input_noise misses its goal (doc/failures.md). The rows flow_violations, flow_slack_slow and flow_slack_fast wait for the sequencer's pass through the kit's stock OpenROAD flow, which is the next work, so the models configuration ends in SIGNOFF OPEN. Row sequencer_slow_clock waits for numerics that count right in bench clock at every corner. Every other row of the specification, and every other row of our own, is met with the OTA and the ladder extracted.
 
-CI misses its budget of 25 minutes and 165 CPU-minutes by far on the machine of the latest runs, and a clean clone comes near CI's stop at two hours when the machine is shared (doc/failures.md, CI's cost, line by line). Row sequencer_slow_clock is missed at four corners in bench clock at the bench's own reltol, and counts right at tt at a tenth of it. `make power-up`, the power-up with CHOP tied to VDD, has not yet finished at every corner, so the datasheet keeps the rule that the host holds CHOP low at power-up.
+CI misses its budget of 25 minutes and 165 CPU-minutes by far on the machine of the latest runs, and a clean clone comes near CI's stop at two hours when the machine is shared (doc/failures.md, CI's cost, line by line). Row sequencer_slow_clock is missed at four corners in bench clock at the bench's own reltol, and counts right at tt at a tenth of it. `make power-up`, the power-up with CHOP tied to VDD, has not yet finished at any corner, so the datasheet keeps the rule that the host holds CHOP low at power-up.
 
 The model (lepbridgeamp/model.py) is of the amplifier with CHOP = 0 and has not yet gained the chopped mode's residual offset, ripple and folded noise estimate. The item undrawn_blocks stands for the bias bank, the gain decoder, the test multiplexer, the nuller and the chopper driver, which are not drawn yet, so the whole-circuit rows run on their schematics with estimated wire loads, and signoff labels those rows "on the schematic" although the OTA and the ladder in them are extracted.
