@@ -365,6 +365,16 @@ def free_sequence_errors(time, clock, phi, sample, enable, after):
     return min(count_errors(reads, start_count) for start_count in range(8)), len(reads)
 
 
+def receiver_edges(time, receiver, start, stop):
+    """Slowest 10 to 90% edges of the CLK receiver's output between start and stop."""
+    running = (time >= start) & (time <= stop)
+    rises, falls = measure.transition_times(time, receiver, float(np.min(receiver[running])),
+                                            float(np.max(receiver[running])), start, stop)
+    report("clk_seq_rise_ns", 1e9 * max(rises))
+    report("clk_seq_fall_ns", 1e9 * max(falls))
+    report("clk_seq_transition_ns", 1e9 * max(rises + falls))
+
+
 def chopped(plot):
     time, out, ref, inp = plot["time"], plot["v(out)"], plot["v(ref)"], plot["v(inp)"]
     phi = plot["v(xchip.phi)"]
@@ -379,13 +389,7 @@ def chopped(plot):
     report("sequence_cycles", cycles)
 
     # The CLK receiver's output edges into the sequencer's clock pins
-    receiver = plot["v(xchip.clk_seq)"]
-    running = (time >= CLOCK_WINDOW[0]) & (time <= CLOCK_WINDOW[1])
-    rises, falls = measure.transition_times(time, receiver, float(np.min(receiver[running])),
-                                            float(np.max(receiver[running])), *CLOCK_WINDOW)
-    report("clk_seq_rise_ns", 1e9 * max(rises))
-    report("clk_seq_fall_ns", 1e9 * max(falls))
-    report("clk_seq_transition_ns", 1e9 * max(rises + falls))
+    receiver_edges(time, plot["v(xchip.clk_seq)"], *CLOCK_WINDOW)
 
     # Nets at the noise bench's state
     for net, vector in POINT_NETS.items():
@@ -464,13 +468,7 @@ def clock():
     report("sequence_errors", errors)
     report("sequence_cycles", cycles)
     # The CLK receiver's output edges into the sequencer's clock pins
-    receiver = plot["v(xchip.clk_seq)"]
-    running = time >= CLOCK_START
-    rises, falls = measure.transition_times(time, receiver, float(np.min(receiver[running])),
-                                            float(np.max(receiver[running])), CLOCK_START, CLOCK_END)
-    report("clk_seq_rise_ns", 1e9 * max(rises))
-    report("clk_seq_fall_ns", 1e9 * max(falls))
-    report("clk_seq_transition_ns", 1e9 * max(rises + falls))
+    receiver_edges(time, plot["v(xchip.clk_seq)"], CLOCK_START, CLOCK_END)
 
 
 # POWER-UP WITH CHOP HIGH
