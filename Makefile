@@ -93,7 +93,7 @@ ladder-choice: sequencer
 floor: layout sequencer
 	$(PYTHON) -m lepbridgeamp.floor --samples 10
 
-# Bench clock at tt at a tenth of its reltol, recorded in runs/clock-floor.md
+# Bench clock at every corner at a tenth of its reltol, recorded in runs/clock-floor.md
 clock-floor: layout sequencer
 	$(PYTHON) -m lepbridgeamp.clock_floor
 

@@ -22,10 +22,12 @@ vclk4 clk_drive clk_a pulse(0 {vdd} 0.2u 20n 20n 130n 250n 26)
 vclk10 clk_a 0 pulse(0 {vdd} 6.7u 20n 20n 20n 100n 24)
 
 * ACCURACY
-* The cells' inner nodes hold about 1 fC, a tenth of the default chgtol. With slow CLK edges the
-* step grows across the ramps, and at the default chgtol the truncation test did not see a flop
-* flip within a step, so the sequencer was cleared or miscounted at every corner. chgtol 1e-15
-* brings those charges under the test, at twice the time points of the default.
+* chgtol 1e-15 brings the cells' inner nodes, which hold about 1 fC, under the truncation test, at
+* twice the time points of the default. At these settings ngspice still flips a flop now and then
+* while CLK ramps slowly, with the flop's clock and reset pins steady, and the count goes wrong.
+* A deck of the chopper driver and the sequencer alone counts right at every corner at trtol 1 or at
+* a tenth of the reltol, for 1.4 to 1.8 times the CPU, which CI's time does not allow here
+* (doc/failures.md, Sequencer cleared by slow CLK edges in ngspice).
 .options reltol=1e-4 vntol=1e-5 chgtol=1e-15 klu
 
 .control

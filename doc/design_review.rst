@@ -476,9 +476,10 @@ undrawn_blocks.
        below the cells' charges (doc/failures.md, Sequencer cleared by slow CLK edges in
        ngspice).
      - Rows sequencer_slow_clock and clock_receiver_transition at every corner;
-       runs/clock-floor.md, bench clock at tt at a tenth of the reltol. The receiver's edges
-       are met; the count is missed at four corners at the bench's reltol and stands in
-       signoff/pending.
+       runs/clock-floor.md, bench clock at every corner at a tenth of the reltol, where the
+       count holds at all five. The receiver's edges are met. The count is missed at four
+       corners at the bench's reltol, where ngspice flips flops whose pins hold still, and
+       stands in signoff/pending, since the tighter bench would take CI past its stop.
    * - 48
      - make stopped at the top bench in a fresh clone, since the typical benches did not
        depend on the layouts they simulate.

@@ -62,7 +62,7 @@ The nuller senses INP_INT and INN through its input chopper and steers the OTA's
 
 The nuller is a small PMOS pair whose inputs and outputs are chopped at f_CLK/8 (1 MHz at 8 MHz), into a fully differential folded-cascode integrator with its own common-mode loop. A sample-and-hold passes the integrator's outputs to NULLP and NULLN once a half period, at the middle of each half, where the integrator's triangle crosses its mean. NULLP and NULLN drive an auxiliary pair in the OTA whose drains join the main pair's, so the loop pulls the main pair's offset and the nuller's own to zero. The main loop and its compensation are untouched, so the rows of normal operation hold in either mode.
 
-A receiver with hysteresis in the chopper driver squares CLK up for the sequencer's cells, whose Liberty allows at most 1.5 ns of input transition, so a host clock may have edges of up to 20 ns. The sequencer divides CLK by eight. PHI is count bit 2, and SAMPLE is high through counts 1 and 5. Only the entry is synchronised, by two flops, so EN rises on the second CLK edge after CHOP. CHOP low, TM 10 or power-down clears every flop at once without a clock. EN low clamps NULLP to NULLN and resets the integrator. The chopper driver makes non-overlapping PH1 and PH2 with a gap of 2 to 5 ns and the hold pulse, and a PD-switched header supplies it and the sequencer's cells, so that IDDQ stays at leakage.
+A receiver with hysteresis in the chopper driver squares CLK up for the sequencer's cells, whose Liberty allows at most 1.5 ns of input transition, so a host clock may have edges of up to 20 ns. With such edges the whole circuit counts right at every corner at a tenth of the benches' reltol (runs/clock-floor.md, schematic blocks with the OTA and ladder extracted), and wrongly at four corners at the benches' own reltol, which we take for the simulator (row sequencer_slow_clock, pending). The sequencer divides CLK by eight. PHI is count bit 2, and SAMPLE is high through counts 1 and 5. Only the entry is synchronised, by two flops, so EN rises on the second CLK edge after CHOP. CHOP low, TM 10 or power-down clears every flop at once without a clock. EN low clamps NULLP to NULLN and resets the integrator. The chopper driver makes non-overlapping PH1 and PH2 with a gap of 2 to 5 ns and the hold pulse, and a PD-switched header supplies it and the sequencer's cells, so that IDDQ stays at leakage.
 
 | quantity | figure | limit |
 |---|---|---|

@@ -252,7 +252,7 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
 - **Seen:** the design review's whole-circuit case with CLK at 8 MHz, 10 ns edges and 45% duty at the benches' reltol of 1e-4: PHI lasted 5 to 12 clocks instead of 8 at every corner. The cells' Liberty allows at most 1.5 ns of input transition, and the pin's edge, through 1 kOhm and the pad route, was several times that.
 - **Cause:** the sequencer's clock pins took CLK from the pin directly, so the count rested on edges that no corner of the cells was characterised for, and on step control across each slow edge.
-- **Fix:** a receiver in the chopper driver on VDDL, a Schmitt trigger of stacked 2/0.25 um pfets and 1/0.25 um nfets with feedback devices, and a buffer into CLK_SEQ. In a scratch bench of the receiver alone at the five corners (a slow triangle, and 4 MHz with 20 ns edges through 1 kOhm into 15 fF) its thresholds were 1.00 to 1.20 V rising and 0.45 to 0.73 V falling, its hysteresis 0.43 to 0.61 V, its output edges 0.14 to 0.27 ns and its delay about 3.5 ns. Bench clock runs the whole circuit with CLK at 4 and 10 MHz, 20 ns edges and 60% and 40% duty (below, Sequencer cleared by slow CLK edges in ngspice), row clock_receiver_transition holds the receiver's slowest output edge to 1.5 ns, and `make clock-floor` runs bench clock at tt at a tenth of the reltol (runs/clock-floor.md).
+- **Fix:** a receiver in the chopper driver on VDDL, a Schmitt trigger of stacked 2/0.25 um pfets and 1/0.25 um nfets with feedback devices, and a buffer into CLK_SEQ. In a scratch bench of the receiver alone at the five corners (a slow triangle, and 4 MHz with 20 ns edges through 1 kOhm into 15 fF) its thresholds were 1.00 to 1.20 V rising and 0.45 to 0.73 V falling, its hysteresis 0.43 to 0.61 V, its output edges 0.14 to 0.27 ns and its delay about 3.5 ns. Bench clock runs the whole circuit with CLK at 4 and 10 MHz, 20 ns edges and 60% and 40% duty (below, Sequencer cleared by slow CLK edges in ngspice), row clock_receiver_transition holds the receiver's slowest output edge to 1.5 ns, and `make clock-floor` runs bench clock at every corner at a tenth of the reltol (runs/clock-floor.md).
 
 ### Chopped offset read before the nulling loop had settled
 
@@ -274,6 +274,22 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Cause:** step control. A scratch deck of the chopper driver and the sequencer alone, on the netlist that signoff had generated, with the same trains and the bench's options, was cleared and miscounted at ss_hot in the same way. It counted all 98 cycles right at reltol 1e-5, or at reltol 1e-4 with chgtol 1e-15 or 1e-16. The cells' inner nodes hold about 1 fC, a tenth of ngspice's default chgtol, so the truncation test does not see a flop flip within a step. A maximum step of 1 ns did not cure it (21 wrong cycles), nor did gear integration (46), nor the sparse solver in place of KLU. A version with the receiver's Schmitt stage on a header of its own, so that its crossover current left VDDL, was still cleared (7 wrong cycles), so that current does not cause it.
 - **Fix:** the slow-clock case moved to bench clock, a whole-circuit run of 9 us with CLK at 4 and 10 MHz, 20 ns edges and 60% and 40% duty from before CHOP rises, at chgtol 1e-15. In the scratch deck chgtol 1e-15 took twice the time points of the default, so the top bench, whose chopped part is 70 us long, keeps the default, and its 4 and 10 MHz trains are back to 2 ns edges. The top bench's count check now runs to CHOP's fall whatever EN does, so a clear or a new entry counts as wrong cycles.
 - **Not yet met:** in the clean-clone CI run of commit bcda03b, bench clock counted right at ss_hot only. At tt, ss_cold, ff_cold and ff_hot 32 to 35 of 46 or 47 cycles were wrong, and at every one of those corners but ss_cold EN fell and rose again three to five times with CHOP high. The scratch deck that chgtol 1e-15 had cured held only the chopper driver and the sequencer, and the bench was tried at ss_hot alone before the run. `make clock-floor`, bench clock at tt at reltol 1e-5 with chgtol 1e-15, counted all 46 cycles right (runs/clock-floor.md), so we still take the miscount for step control, but that is shown at tt only. Row sequencer_slow_clock stands in signoff/pending with its figure. The next step is a run of bench clock at a tenth of the reltol at the other four corners, and its cost against CI's time.
+- **Second look:** the scratch deck of the chopper driver and the sequencer (CLK at 8 MHz with 2 ns edges, then 4 MHz and 10 MHz with 20 ns edges and 60% and 40% duty, then 8 MHz again, 98 cycles from EN's rise), run at the other four corners at the bench's options, was cleared or miscounted at all four (1 to 23 wrong cycles before EN first fell). We saved every node of the tt run to 6.4 us. At 5.7545 us, with the pin's CLK at 0.40 V on a 20 ns rising edge and CLK_SEQ steady at 0 V, a step of 2.18 ns was followed by one of 0.41 ns in which the flop of count bit 1 went from 1.80 to 0.12 V and the master latch of the PHI flop flipped with it. Neither flop's clock or reset pin moved by more than 20 mV, which VDDL's dip of 25 mV in the same step accounts for, and inner nodes of the flops read 2.28 V and -0.47 V in that step. A latch whose inputs hold still cannot flip, so this is the solver stepping onto the other state of a bistable node, not an upset of the circuit. The kit's netlist of the cells gives their transistors no junction areas, so the inner nodes carry only gate and overlap charge.
+- **Attempts on the numerics:** each on the scratch deck at the five corners, reltol 1e-4 and vntol 1e-5 unless named, the runs taking 240 to 375 s of CPU at the bench's options on a shared machine, so the ratios below are rough. A corner counts right when all 98 cycles match the count and EN stays high.
+
+  | options | corners that count right | CPU against the bench's options |
+  |---|---|---|
+  | chgtol 1e-15, the bench's | ss_hot | 1 |
+  | chgtol 1e-16 | ss_hot | 1.3 to 1.5 |
+  | chgtol 1e-15, abstol 1e-14 | ss_hot | about 0.8 |
+  | chgtol 1e-15, cshunt 1 fF on every node | tt, ss_hot | about 1 |
+  | chgtol 1e-15, gmin 1e-10 or rshunt 1e12 (ss_cold and ff_hot only) | neither | about 0.9 |
+  | chgtol 1e-15, itl4 100 (tt to 6.4 us only) | none, the same step as without | 1 |
+  | chgtol 1e-15, trtol 1 | all five | 1.4 to 1.8 |
+  | reltol 1e-5, chgtol 1e-15 | all five (ss_hot without chgtol) | 1.6 to 1.8 |
+
+  Only a tighter truncation test as a whole cures it. trtol and reltol scale every tolerance of that test, while chgtol only lowers its floor, and abstol, Newton's iteration limit and extra node capacitance or conductance did not cure it. `make clock-floor` now runs bench clock at a tenth of its reltol at every corner, on the whole circuit with the OTA and ladder extracted (runs/clock-floor.md). It counted all 46 cycles right at all five corners, with the receiver's slowest edge at 0.361 ns (ss_cold), and took 2.0 to 2.2 times the time points of the CI run of commit bcda03b, about 15 to 20 minutes of CPU a corner on a shared machine, as read from the process list.
+- **Where it stands:** the count holds in the slow-clock case at every corner wherever the truncation test is tight enough, and misses at the bench's own numerics at four corners. In CI bench clock's five runs start after bench chop's 150 and end the sign-off run, and CI's last run took 114 minutes in all against its stop at two hours, so a bench clock of twice the CPU would take CI past that stop. Row sequencer_slow_clock therefore stays in signoff/pending with its figure at the bench's numerics.
 
 ### CI's cost, line by line
 
