@@ -457,8 +457,9 @@ undrawn_blocks.
      - make power-up runs the whole circuit powering up with CHOP tied to VDD and CLK running,
        at every corner, checks the count against the best-fitting start and reads the chopped
        offset after it. Until it has, the datasheet keeps the rule.
-     - Not covered yet: runs/power-up.md is not made, since the runs did not finish
-       (doc/failures.md, Power-up with CHOP high not finished).
+     - Partly covered: the power-up held at ss_cold, the one corner that finished, and the
+       other four stopped at the run's time-out, so runs/power-up.md is not made and the rule
+       stays (doc/failures.md, Power-up with CHOP high not finished).
    * - 46
      - The models configuration's no_liberty reason said there was no logic, and make printed
        its table without the rows' names.
@@ -485,7 +486,7 @@ undrawn_blocks.
        depend on the layouts they simulate.
      - serious
      - Every target that simulates depends on the layouts and the sequencer's netlist.
-     - make check in the clean-clone CI run of commit bcda03b, with an empty HOME. make in a
+     - make check in the clean-clone CI runs of commits bcda03b and 39a98be, with an empty HOME. make in a
        fresh clone first failed on the gm/ID sweeps' time-out on a loaded machine (doc/failures.md,
-       gm/ID sweeps timed out on a loaded machine); its rerun reached the top bench and was
-       stopped there unfinished.
+       gm/ID sweeps timed out on a loaded machine); its reruns reached the top bench, and
+       were stopped there or starved into its time-out, unfinished.

@@ -21,7 +21,7 @@ CONFIGURATION = """include = "signoff/lepbridgeamp.toml"
 name = "power_up"
 deck = "benches/power_up.spice"
 post = "python3 -m lepbridgeamp.benchpost power_up"
-minutes = 240
+minutes = 600
 """
 
 

@@ -195,7 +195,7 @@ The project needs these tools on the machine:
 | `signoff sim signoff/lepbridgeamp.toml BENCH --corner CORNER` | one bench at one corner, while designing (`--schematic` for the schematics of the drawn blocks) |
 | `signoff extract signoff/ota.toml ota` | LVS of one drawn block in seconds, while drawing |
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores, and with it a clean clone of commit d1b4291 took 24 min 51 s and 182.1 CPU-minutes on the machine of that time. The machine of the latest runs runs ngspice about 2.9 times slower. On it the clean-clone CI run of commit bcda03b, with bench chop shot to its steady state, took 144 min 16 s on 8 cores and 839 CPU-minutes, sharing the machine with `make power-up`. Its benches ran for 1,034 minutes in all, bench chop's 150 runs for 627 of them and the top bench for 287, with the top bench at ff_cold the longest run at 75 minutes. doc/failures.md (section CI's cost, line by line) gives the budget bench by bench and what the drawings of the other five blocks will add.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores, and with it a clean clone of commit d1b4291 took 24 min 51 s and 182.1 CPU-minutes on the machine of that time. The machine of the latest runs runs ngspice about 2.9 times slower. On it the clean-clone CI run of commit bcda03b, with bench chop shot to its steady state, took 144 min 16 s on 8 cores and 839 CPU-minutes, sharing the machine with `make power-up`. Its benches ran for 1,034 minutes in all, bench chop's 150 runs for 627 of them and the top bench for 287, with the top bench at ff_cold the longest run at 75 minutes. The clean-clone CI run of commit 39a98be, which adds nothing to CI's benches, took 150 min 51 s and 867 CPU-minutes (860 min 51 s user, 6 min 14 s sys), sharing the machine with `make power-up` for all but its last seven minutes, and ended in SIGNOFF OPEN for the models configuration, with only the rows of signoff/pending failing, and SIGNOFF PASS for the OTA and the ladder. doc/failures.md (section CI's cost, line by line) gives the budget bench by bench and what the drawings of the other five blocks will add.
 
 ## Repository
 
@@ -215,6 +215,6 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 
 signoff/pending holds five rows and one item of our own. The stretch row input_noise misses its goal (doc/failures.md). The rows flow_violations, flow_slack_slow and flow_slack_fast wait for the sequencer's pass through the kit's stock OpenROAD flow, which is the next work, so the models configuration ends in SIGNOFF OPEN. Row sequencer_slow_clock waits for numerics that count right in bench clock at every corner. Every other row of the specification, and every other row of our own, is met with the OTA and the ladder extracted.
 
-CI misses its budget of 25 minutes and 165 CPU-minutes by far on the machine of the latest runs, and a clean clone comes near CI's stop at two hours when the machine is shared (doc/failures.md, CI's cost, line by line). Row sequencer_slow_clock is missed at four corners in bench clock at the bench's own reltol, and counts right at every corner at a tenth of it, which CI's time does not allow. `make power-up`, the power-up with CHOP tied to VDD, has not yet finished at any corner, so the datasheet keeps the rule that the host holds CHOP low at power-up.
+CI misses its budget of 25 minutes and 165 CPU-minutes by far on the machine of the latest runs, and a clean clone comes near CI's stop at two hours when the machine is shared (doc/failures.md, CI's cost, line by line). Row sequencer_slow_clock is missed at four corners in bench clock at the bench's own reltol, and counts right at every corner at a tenth of it, which CI's time does not allow. `make power-up`, the power-up with CHOP tied to VDD, has finished at ss_cold only, where it held, and the other four corners stopped at the run's time-out, so the datasheet keeps the rule that the host holds CHOP low at power-up.
 
 The model (lepbridgeamp/model.py) is of the amplifier with CHOP = 0 and has not yet gained the chopped mode's residual offset, ripple and folded noise estimate. The item undrawn_blocks stands for the bias bank, the gain decoder, the test multiplexer, the nuller and the chopper driver, which are not drawn yet, so the whole-circuit rows run on their schematics with estimated wire loads, and signoff labels those rows "on the schematic" although the OTA and the ladder in them are extracted.

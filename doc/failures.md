@@ -310,16 +310,19 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
   Bench chop's runs grew from about 0.5 to about 4.2 minutes each, 2.9 times from the machine and the rest from trtol 20 (about 40%), the shots and the second line step, and the load of `make power-up` beside it. The ota and ladder configurations take a few minutes beside the models configuration.
 - **Drawings to come:** the OTA's 111 and the ladder's 32 schematic devices added 1,157 equations when extracted. The bias bank (13 devices), decoder (36), test multiplexer (39), nuller (102) and chopper driver (124) hold 314 more. At the same rate they would add about 2,500 equations to the top cell's 4,432, about 55% more CPU for every whole-circuit run, and the nuller and chopper driver about 40% more for each run of bench chop. We take 20 to 70% as the range until each block is drawn.
-- **Not met:** CI's time and CPU budget. CI's run of commit c6f7413 took 99 minutes, and ours of commit bcda03b, which adds bench clock and the second line step, 144 minutes on a shared machine, near or over CI's stop at two hours. On 2 cores it would take several times as long. No saving was made that shortens a settled window or drops a sample or corner.
+- **Not met:** CI's time and CPU budget. CI's run of commit c6f7413 took 99 minutes, and ours of commit bcda03b, which adds bench clock and the second line step, 144 minutes on a shared machine, near or over CI's stop at two hours. On 2 cores it would take several times as long. No saving was made that shortens a settled window or drops a sample or corner. The clean-clone CI run of commit 39a98be, with the same benches, took 150 min 51 s and 867 CPU-minutes (860 min 51 s user, 6 min 14 s sys), sharing the machine with five runs of `make power-up`, at normal priority for its first 70 minutes and at low priority after. Its benches ran for 1,068 minutes in all, bench chop's 150 runs for 503 of them and the top bench's five for 417, with the top bench at ff_cold the longest run at 97 minutes.
 
 ### gm/ID sweeps timed out on a loaded machine
 
 - **Seen:** `make` in a fresh clone with an empty HOME, run at low priority beside the clean-clone CI run of commit bcda03b and `make power-up`: all ten gm/ID sweeps stopped at their 600 s time-out and make failed before any bench.
 - **Cause:** lepbridgeamp/gmid.py limited each ngspice sweep by wall-clock time, which a loaded machine stretches without bound.
 - **Fix:** the sweeps have no time-out; each is a fixed count of points. `make` in a fresh clone of commit f141400 then built the tables, the sizing report, both layouts and the sequencer and started the top bench at tt, and was stopped there after 33 minutes for want of time, so finding 48's check of the README's first command is not finished.
+- **Seen again:** `make` in a fresh clone of commit 2faf7fc with an empty HOME, at the lowest priority beside `make power-up`, `make clock-floor` and the clean-clone CI run of commit 39a98be, built the tables, the sizing report, both layouts and the sequencer again, and then failed when the top bench at tt reached its time-out of 110 minutes of wall time with 22 minutes of CPU. That was the priority we gave it, not the Makefile, but the README's first command has still not been seen to finish in a fresh clone.
 
 ### Power-up with CHOP high not finished
 
 - **Seen:** `make power-up`, the whole circuit powering up with CHOP tied to VDD at all five corners, ran each corner for 88 minutes of CPU without finishing its 60 us and was stopped. An earlier attempt had stopped at its time-out of 120 minutes.
 - **Cause:** the 10 us supply ramp with the sequencer's cells switching, and 50 us of chopping with the cells as transistors, cost more than a top bench a corner on this machine.
 - **Fix:** none yet. runs/power-up.md is not made, and the datasheet keeps the rule that the host holds CHOP low at power-up.
+- **Seen again:** a second `make power-up`, at first beside scratch runs and `make clock-floor` and then at low priority beside the clean-clone CI run of commit 39a98be, finished at ss_cold alone, after 3 h 51 min and about 133 minutes of CPU. There EN rose at 7.11 us, while VDD was still ramping, and stayed high, the count held in all 400 cycles from 10 us to the end, the chopped offset settled 4.6 us after VDD reached its level, to -0.06 uV with nominal devices, and the nulling loop's time constant was 3.72 us. The other four corners, each at about 130 minutes of CPU, reached the run's time-out of 240 minutes of wall time and were stopped, so runs/power-up.md, which needs every corner, is still not made.
+- **Fix of the time-out:** the run's time-out is now 600 minutes, since signoff counts it in wall time and a shared machine stretches it. The next run needs the machine to itself for about two and a half hours, and until then the datasheet keeps the rule that the host holds CHOP low at power-up.
