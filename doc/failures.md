@@ -324,5 +324,5 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Seen:** `make power-up`, the whole circuit powering up with CHOP tied to VDD at all five corners, ran each corner for 88 minutes of CPU without finishing its 60 us and was stopped. An earlier attempt had stopped at its time-out of 120 minutes.
 - **Cause:** the 10 us supply ramp with the sequencer's cells switching, and 50 us of chopping with the cells as transistors, cost more than a top bench a corner on this machine.
 - **Fix:** none yet. runs/power-up.md is not made, and the datasheet keeps the rule that the host holds CHOP low at power-up.
-- **Seen again:** a second `make power-up`, at first beside scratch runs and `make clock-floor` and then at low priority beside the clean-clone CI run of commit 39a98be, finished at ss_cold alone, after 3 h 51 min and about 133 minutes of CPU. There EN rose at 7.11 us, while VDD was still ramping, and stayed high, the count held in all 400 cycles from 10 us to the end, the chopped offset settled 4.6 us after VDD reached its level, to -0.06 uV with nominal devices, and the nulling loop's time constant was 3.72 us. The other four corners, each at about 130 minutes of CPU, reached the run's time-out of 240 minutes of wall time and were stopped, so runs/power-up.md, which needs every corner, is still not made.
+- **Seen again:** a second `make power-up`, at first beside scratch runs and `make clock-floor` and then at low priority beside the clean-clone CI run of commit 39a98be, finished at ss_cold alone, after 3 h 51 min and about 133 minutes of CPU, with the OTA and ladder extracted, the other blocks from their schematics and the sequencer as the kit's standard-cell transistors. There EN rose at 7.11 us, while VDD was still ramping, and stayed high, the count held in all 400 cycles from 10 us to the end, the chopped offset settled 4.6 us after VDD reached its level, to -0.06 uV with nominal devices, and the nulling loop's time constant was 3.72 us. The other four corners, each at about 130 minutes of CPU, reached the run's time-out of 240 minutes of wall time and were stopped, so runs/power-up.md, which needs every corner, is still not made.
 - **Fix of the time-out:** the run's time-out is now 600 minutes, since signoff counts it in wall time and a shared machine stretches it. The next run needs the machine to itself for about two and a half hours, and until then the datasheet keeps the rule that the host holds CHOP low at power-up.
