@@ -76,9 +76,11 @@ datasheet:
 	$(PYTHON) -m lepbridgeamp.plots $(RUN)
 	$(PYTHON) -m lepbridgeamp.datasheet --write --values $(RUN)/values.csv
 
-# The noise bench's operating point against the top bench's at the same state, from a sign-off run
+# The noise bench's operating point against the top bench's at the same state, from a sign-off run.
+# RUN_NAME names that run in the record, since a folder outside the tree may not last.
+RUN_NAME ?= the sign-off run of `make check`
 noise-point:
-	$(PYTHON) -m lepbridgeamp.noise_point --run $(RUN)
+	$(PYTHON) -m lepbridgeamp.noise_point --run $(RUN) --name '$(RUN_NAME)'
 
 # RECORDED SWEEPS
 # Longer than CI wants; each writes its record in runs/

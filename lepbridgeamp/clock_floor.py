@@ -1,10 +1,8 @@
 import argparse
 import pathlib
-import re
-import subprocess
 import sys
 
-from lepbridgeamp import floor
+from lepbridgeamp import floor, recorded
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "clock.spice"
@@ -21,21 +19,6 @@ deck = "build/clock_floor/clock_floor.spice"
 post = "python3 -m lepbridgeamp.benchpost clock"
 minutes = 240
 """
-
-
-class ClockFloorError(Exception):
-    pass
-
-
-def read_figures(path):
-    text = pathlib.Path(path).read_text()
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        if len(found) != 1:
-            raise ClockFloorError(f"{path}: expected one {name} line, found {len(found)}")
-        figures[name] = float(found[0])
-    return figures
 
 
 def record(reltol, results):
@@ -67,14 +50,9 @@ def main(argv=None):
         deck, reltol = floor.tighter_deck(DECK.read_text())
         FOLDER.mkdir(parents=True, exist_ok=True)
         (FOLDER / "clock_floor.spice").write_text(deck)
-        (FOLDER / "clock_floor.toml").write_text(CONFIGURATION)
-        out = FOLDER / "run"
-        command = ["signoff", "sim", str(FOLDER / "clock_floor.toml"), "clock_floor", "--corner", ",".join(CORNERS),
-                   "-j", str(arguments.jobs), "--out", str(out)]
-        if subprocess.run(command, cwd=ROOT).returncode != 0:
-            raise ClockFloorError("signoff sim failed")
-        results = {corner: read_figures(out / "spec" / "clock_floor" / corner / "post.log") for corner in CORNERS}
-    except (ClockFloorError, floor.FloorError, OSError, ValueError) as error:
+        spec = recorded.simulate(FOLDER, "clock_floor", CONFIGURATION, CORNERS, arguments.jobs)
+        results = {corner: recorded.read_figures(spec / corner / "post.log", FIGURES) for corner in CORNERS}
+    except (recorded.RecordedError, floor.FloorError, OSError, ValueError) as error:
         print(f"clock_floor: {error}", file=sys.stderr)
         return 1
     RECORD.write_text(record(reltol, results))

@@ -1,9 +1,9 @@
 import argparse
 import os
 import pathlib
-import re
-import subprocess
 import sys
+
+from lepbridgeamp import recorded
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "power_up"
@@ -23,21 +23,6 @@ deck = "benches/power_up.spice"
 post = "python3 -m lepbridgeamp.benchpost power_up"
 minutes = 600
 """
-
-
-class PowerUpError(Exception):
-    pass
-
-
-def read_figures(path):
-    text = pathlib.Path(path).read_text()
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        if len(found) != 1:
-            raise PowerUpError(f"{path}: expected one {name} line, found {len(found)}")
-        figures[name] = float(found[0])
-    return figures
 
 
 def holds(figures):
@@ -75,16 +60,10 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once, one thread each")
     arguments = parser.parse_args(argv)
     try:
-        FOLDER.mkdir(parents=True, exist_ok=True)
-        (FOLDER / "power_up.toml").write_text(CONFIGURATION)
-        out = FOLDER / "run"
-        command = ["signoff", "sim", str(FOLDER / "power_up.toml"), "power_up", "--corner", ",".join(CORNERS),
-                   "-j", str(arguments.jobs), "--out", str(out)]
-        if subprocess.run(command, cwd=ROOT).returncode != 0:
-            raise PowerUpError("signoff sim failed")
-        results = {corner: read_figures(out / "spec" / "power_up" / corner / "post.log") for corner in CORNERS}
+        spec = recorded.simulate(FOLDER, "power_up", CONFIGURATION, CORNERS, arguments.jobs)
+        results = {corner: recorded.read_figures(spec / corner / "post.log", FIGURES) for corner in CORNERS}
         text, verdict = record(results)
-    except (PowerUpError, OSError, ValueError) as error:
+    except (recorded.RecordedError, OSError, ValueError) as error:
         print(f"power_up: {error}", file=sys.stderr)
         return 1
     RECORD.write_text(text)

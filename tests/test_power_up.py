@@ -2,24 +2,24 @@ import pathlib
 
 import pytest
 
-from lepbridgeamp import power_up
+from lepbridgeamp import power_up, recorded
 
 CASES = pathlib.Path(__file__).parent / "cases" / "power_up"
 
 
 def test_read_figures_takes_each_figure_once():
-    figures = power_up.read_figures(CASES / "post.log")
+    figures = recorded.read_figures(CASES / "post.log", power_up.FIGURES)
     assert figures["settle_us"] == pytest.approx(21.25)
     assert figures["offset_uv"] == pytest.approx(-3.5)
 
 
 def test_read_figures_fails_on_a_missing_figure():
-    with pytest.raises(power_up.PowerUpError, match="settle_us"):
-        power_up.read_figures(CASES / "missing.log")
+    with pytest.raises(recorded.RecordedError, match="settle_us"):
+        recorded.read_figures(CASES / "missing.log", power_up.FIGURES)
 
 
 def test_a_corner_holds_only_with_a_right_count_a_small_offset_and_a_settled_fit():
-    figures = power_up.read_figures(CASES / "post.log")
+    figures = recorded.read_figures(CASES / "post.log", power_up.FIGURES)
     assert power_up.holds(figures)
     assert not power_up.holds(dict(figures, sequence_errors=1))
     assert not power_up.holds(dict(figures, offset_uv=-100.5))
@@ -28,7 +28,7 @@ def test_a_corner_holds_only_with_a_right_count_a_small_offset_and_a_settled_fit
 
 
 def test_record_says_whether_every_corner_holds():
-    figures = power_up.read_figures(CASES / "post.log")
+    figures = recorded.read_figures(CASES / "post.log", power_up.FIGURES)
     text, verdict = power_up.record({"tt": figures, "ss_hot": figures})
     assert verdict
     assert "| ss_hot | 0 | 380 | 1.50 | 21.2 | -3.50 | 5.10 | yes |" in text

@@ -1,0 +1,21 @@
+import pytest
+
+from lepbridgeamp import recorded
+
+
+def test_a_figure_printed_twice_is_refused(tmp_path):
+    (tmp_path / "post.log").write_text("offset_uv = 1.5\noffset_uv = 2.5\n")
+    with pytest.raises(recorded.RecordedError, match="found 2"):
+        recorded.read_figures(tmp_path / "post.log", ("offset_uv",))
+
+
+def test_a_figure_that_is_not_a_number_is_refused(tmp_path):
+    (tmp_path / "post.log").write_text("offset_uv = nan-ish\n")
+    with pytest.raises(ValueError):
+        recorded.read_figures(tmp_path / "post.log", ("offset_uv",))
+
+
+def test_a_figure_that_is_not_finite_is_refused(tmp_path):
+    (tmp_path / "post.log").write_text("offset_uv = nan\n")
+    with pytest.raises(recorded.RecordedError, match="offset_uv is nan"):
+        recorded.read_figures(tmp_path / "post.log", ("offset_uv",))
