@@ -7,6 +7,8 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 PACKAGES := numpy scipy pytest klayout matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MODELS_CONFIG := signoff/lepbridgeamp.toml
+ANALOG_CONFIGS := $(filter-out $(MODELS_CONFIG),$(CONFIGS))
 BENCHES := top loop loop_test slew gain8 offset testbuf supply psrr noise icmr well_pnp chop clock null_loop nuller_input
 TABLES := build/gmid/nfet_01v8_tt.npz
 BLOCKS := ota ladder
@@ -122,15 +124,20 @@ test: packages gmid
 	$(PYTHON) -m pytest -q tests
 
 # The analog configurations run beside the models configuration, whose chopped runs take most of
-# the time, and each log is printed whole once its run has ended
+# the time. The models configuration prints as it goes, so that a run stopped from outside still
+# shows how far it came, and each analog log is printed whole once every run has ended.
 signoff: packages sequencer $(LAYOUTS)
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
+	@rm -f build/signoff-*.log build/signoff-*.status
+	@for config in $(ANALOG_CONFIGS); do \
 		( signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \
 		  echo $$? > build/signoff-$$(basename $$config .toml).status ) & \
-	done; wait; \
+	done; \
+	signoff run $(MODELS_CONFIG); models=$$?; \
+	wait; \
 	failed=0; \
-	for config in $(CONFIGS); do \
+	if [ "$$models" != 0 ]; then echo "signoff run $(MODELS_CONFIG) ended with status $$models"; failed=$$models; fi; \
+	for config in $(ANALOG_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		cat build/signoff-$$name.log; \
 		status=$$(cat build/signoff-$$name.status); \

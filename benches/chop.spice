@@ -66,9 +66,10 @@ sstate_step_again xnuller.int_p state_again step_again 0 preset_switch
 shold_step_again nullp hold_again step_again 0 preset_switch
 
 * ACCURACY
-* reltol 1e-4 moves the offset by a few microvolts against 1e-5, which make floor records. trtol
-* above 20 lets the step grow across the chopper's edges, and at 40 the offset of single samples
-* at tt moved by 6 and 16 uV against 20, while 10 and 20 agreed within 0.3 uV. vntol 1e-5 saves a
+* reltol 1e-4 moves the offset by at most 0.58 uV against 1e-5 over ten samples at tt and ss_hot,
+* which make floor records. trtol above 20 lets the step grow across the chopper's edges, and at 40
+* the offset of single samples at tt moved by 6.5 and 15 uV against 20, while 10 and 20 agreed
+* within 0.3 uV. vntol 1e-5 saves a
 * tenth of the time and moved the offset by 0.002 uV on one sample at tt. Each operating point
 * fails its direct Newton iterations and converges by gmin stepping, so noopiter starts there.
 .options reltol=1e-4 vntol=1e-5 abstol=1e-12 trtol=20 noopiter klu

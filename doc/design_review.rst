@@ -416,8 +416,8 @@ undrawn_blocks.
        compares the shot figure with a tenth of the reltol and with a record of 46 us from the
        static preset, on ten samples at tt and at ss_hot.
    * - 37
-     - CI took 181.8 CPU-minutes before any of the next work, and the drawn blocks will enter
-       every chopped run.
+     - CI took 182.1 CPU-minutes (clean clone of commit d1b4291) before any of the next work,
+       and the drawn blocks will enter every chopped run.
      - serious
      - The analog configurations run beside the models configuration. The cost of extracted
        nodes was measured on the top bench at ff_cold, and CI's budget is written line by line
@@ -437,8 +437,9 @@ undrawn_blocks.
      - The bench keeps the sparse solver, which .noise needs, with a gmin of 1e-11 S, so gmin
        stepping converges at every corner. It prints the nets that set its operating point,
        and the top bench reads the same nets at the same state.
-     - Bench noise at every corner with no fallback note; runs/noise-point.md, made by
-       make noise-point from the sign-off run.
+     - Bench noise at every corner, whose post script fails a run whose log shows the
+       transient fallback, as the model bench does for its own decks; runs/noise-point.md,
+       made by make noise-point from the sign-off run.
    * - 44
      - In a trial timeline of the top bench at ff_cold the sequencer miscounted from the first
        CLK edge after TM 01 entry, with no cause established.

@@ -100,7 +100,22 @@ def slew():
     report("sr_fall_vus", fall / 1e6)
 
 
+# ngspice's note when no DC method converged and a transient run gave the operating point
+TRANSIENT_FALLBACK = "Transient op started"
+
+
+def direct_operating_point(log):
+    """Fails where a run's operating point came from ngspice's transient fallback."""
+    try:
+        text = pathlib.Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise measure.MeasureError(f"{log}: {error.strerror}") from None
+    if TRANSIENT_FALLBACK in text:
+        raise measure.MeasureError(f"{log}: the operating point came from ngspice's transient fallback")
+
+
 def noise():
+    direct_operating_point(run_folder() / "run.log")
     plot = rawfile.read_one(run_folder() / "noise.raw")
     density = measure.density_at(plot["frequency"], plot["inoise_spectrum"], 1e5)
     report("en_nv", density * 1e9)
@@ -365,11 +380,20 @@ def free_sequence_errors(time, clock, phi, sample, enable, after):
     return min(count_errors(reads, start_count) for start_count in range(8)), len(reads)
 
 
-def receiver_edges(time, receiver, start, stop):
-    """Slowest 10 to 90% edges of the CLK receiver's output between start and stop."""
+def receiver_edges(time, receiver, clock, start, stop):
+    """Slowest 10 to 90% edges of the CLK receiver's output between start and stop.
+
+    The edges are timed between the output's own extremes, which overshoot the rails a little, and
+    an output that stops short of the CLK pin's 10 and 90% levels fails.
+    """
     running = (time >= start) & (time <= stop)
-    rises, falls = measure.transition_times(time, receiver, float(np.min(receiver[running])),
-                                            float(np.max(receiver[running])), start, stop)
+    low, high = float(np.min(receiver[running])), float(np.max(receiver[running]))
+    pin_low, pin_high = float(np.min(clock[running])), float(np.max(clock[running]))
+    swing = pin_high - pin_low
+    if low > pin_low + 0.1 * swing or high < pin_low + 0.9 * swing:
+        raise measure.MeasureError(f"the CLK receiver's output spans {low:.3f} to {high:.3f} V, "
+                                   f"short of the CLK pin's {pin_low:.3f} to {pin_high:.3f} V")
+    rises, falls = measure.transition_times(time, receiver, low, high, start, stop)
     report("clk_seq_rise_ns", 1e9 * max(rises))
     report("clk_seq_fall_ns", 1e9 * max(falls))
     report("clk_seq_transition_ns", 1e9 * max(rises + falls))
@@ -389,7 +413,7 @@ def chopped(plot):
     report("sequence_cycles", cycles)
 
     # The CLK receiver's output edges into the sequencer's clock pins
-    receiver_edges(time, plot["v(xchip.clk_seq)"], *CLOCK_WINDOW)
+    receiver_edges(time, plot["v(xchip.clk_seq)"], plot["v(clk)"], *CLOCK_WINDOW)
 
     # Nets at the noise bench's state
     for net, vector in POINT_NETS.items():
@@ -468,7 +492,7 @@ def clock():
     report("sequence_errors", errors)
     report("sequence_cycles", cycles)
     # The CLK receiver's output edges into the sequencer's clock pins
-    receiver_edges(time, plot["v(xchip.clk_seq)"], CLOCK_START, CLOCK_END)
+    receiver_edges(time, plot["v(xchip.clk_seq)"], plot["v(clk)"], CLOCK_START, CLOCK_END)
 
 
 # POWER-UP WITH CHOP HIGH

@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^offset_uv = (\S+)$", re.M)
 
 # LONG RECORD
 # From the static preset, as bench chop started before it shot to the steady state. The last eight
-# periods begin at 38.25 us, more than six time constants of the nulling loop at every corner
+# periods begin at 38.22 us, more than six time constants of the nulling loop at every corner
 # (5.8 us at ss_hot).
 LONG_RECORD = """* LONG RECORD
 * From the static preset, the last eight whole periods of 46 us

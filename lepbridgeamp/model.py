@@ -10,7 +10,7 @@ import numpy as np
 from scipy import integrate, optimize
 
 from lepbridgeamp import measure, rawfile
-from lepbridgeamp.benchpost import loop_gains_of, slew_rates
+from lepbridgeamp.benchpost import TRANSIENT_FALLBACK, loop_gains_of, slew_rates
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -291,9 +291,11 @@ write model_slew.raw v(out)
 .endc
 """
 
-# The configuration sets KLU for every run, and ngspice has no .noise with KLU
+# The configuration sets KLU for every run, and ngspice has no .noise with KLU. A gmin ten times
+# the default lets gmin stepping converge at ss_hot, as in the noise bench, where the transient
+# fallback would leave a floating switch node away from its DC value.
 NOISE = """vbridge bridge 0 dc 0.6 ac 1
-.options sparse
+.options sparse gmin=1e-11
 .control
 set num_threads=1
 noise v(out) vbridge dec 20 10 1meg
@@ -342,6 +344,8 @@ def run_ngspice(folder, name, text):
               and not re.match(r"\s*\d+\s*:", line)]
     if result.returncode != 0 or failed:
         raise ModelError(f"ngspice failed on {path} (exit {result.returncode}): " + "; ".join(failed[:3]))
+    if TRANSIENT_FALLBACK in output:
+        raise ModelError(f"{path}: the operating point came from ngspice's transient fallback")
     return output
 
 

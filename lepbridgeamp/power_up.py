@@ -11,9 +11,12 @@ RECORD = ROOT / "runs" / "power-up.md"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FIGURES = ("sequence_errors", "sequence_cycles", "enable_us", "settle_us", "offset_uv", "null_tau_us")
 OFFSET_LIMIT_UV = 100
-# The offset is fitted to the last 16 chopping periods of the 60 us record, and the supply is up
-# at 10 us, so the offset must settle within 34 us of it
-SETTLE_LIMIT_US = 34
+# The offset is fitted to the last 16 whole chopping periods of 1 us before the record ends at
+# 60 us, which begin at 43 us at the latest, and the supply is up at 10 us
+SETTLE_LIMIT_US = 33
+# With CHOP high, EN rises two CLK edges of 125 ns after the cells work, so its last rise comes
+# before VDD is up plus two edges. A later rise means the sequencer was cleared and entered again.
+ENABLE_LIMIT_US = 10.25
 
 CONFIGURATION = """include = "signoff/lepbridgeamp.toml"
 
@@ -26,9 +29,9 @@ minutes = 600
 
 
 def holds(figures):
-    """The count is right, and the offset settles within its limit before the periods it is fitted to."""
-    return (figures["sequence_errors"] == 0 and abs(figures["offset_uv"]) <= OFFSET_LIMIT_UV
-            and figures["settle_us"] <= SETTLE_LIMIT_US)
+    """EN enters once, the count is right, and the offset settles within its limit before the periods it is fitted to."""
+    return (figures["sequence_errors"] == 0 and figures["enable_us"] <= ENABLE_LIMIT_US
+            and abs(figures["offset_uv"]) <= OFFSET_LIMIT_UV and figures["settle_us"] <= SETTLE_LIMIT_US)
 
 
 def record(results):
@@ -47,7 +50,8 @@ def record(results):
                      f"{figures['null_tau_us']:.2f} | {'yes' if holds(figures) else 'no'} |")
     verdict = all(holds(figures) for figures in results.values())
     lines += ["", "Settling is counted from 10 us, when VDD reaches its level, until the period means stay "
-              f"within 100 uV of the fitted offset. A corner holds when no cycle is wrong, the offset lies "
+              f"within 100 uV of the fitted offset. A corner holds when EN last rose by {ENABLE_LIMIT_US} us, "
+              "two CLK edges after VDD is up, no cycle is wrong, the offset lies "
               f"within {OFFSET_LIMIT_UV} uV and it settles within {SETTLE_LIMIT_US} us, before the 16 periods "
               "that the fit takes. "
               + ("Power-up with CHOP high holds at every corner." if verdict
@@ -58,9 +62,14 @@ def record(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lepbridgeamp.power_up")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once, one thread each")
+    parser.add_argument("--again", action="store_true",
+                        help="record again from the post logs of the last run in build/, without simulating")
     arguments = parser.parse_args(argv)
     try:
-        spec = recorded.simulate(FOLDER, "power_up", CONFIGURATION, CORNERS, arguments.jobs)
+        if arguments.again:
+            spec = FOLDER / "run" / "spec" / "power_up"
+        else:
+            spec = recorded.simulate(FOLDER, "power_up", CONFIGURATION, CORNERS, arguments.jobs)
         results = {corner: recorded.read_figures(spec / corner / "post.log", FIGURES) for corner in CORNERS}
         text, verdict = record(results)
     except (recorded.RecordedError, OSError, ValueError) as error:

@@ -252,3 +252,33 @@ def test_settled_value_needs_enough_periods():
     edges, means = geometric_periods(0.0, 1e-3, 4e-6, count=6)
     with pytest.raises(measure.MeasureError):
         benchpost.settled_value(edges, means)
+
+
+def clock_and_receiver(high):
+    time = np.linspace(0, 4e-6, 40001)
+    clock = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
+    ramp = np.clip((time % 1e-6 - 0.5e-6) / 1e-9, 0, 1) - np.clip((time % 1e-6 - 0.999e-6) / 1e-9, 0, 1)
+    return time, clock, high * ramp
+
+
+def test_receiver_edges_are_timed_between_the_output_extremes(capsys):
+    time, clock, receiver = clock_and_receiver(1.8)
+    benchpost.receiver_edges(time, receiver, clock, 0.2e-6, 3.8e-6)
+    rise = float(capsys.readouterr().out.split("clk_seq_rise_ns = ")[1].split()[0])
+    assert rise == pytest.approx(0.8, abs=0.05)
+
+
+def test_a_receiver_that_stops_short_of_the_rail_fails():
+    time, clock, receiver = clock_and_receiver(1.5)
+    with pytest.raises(measure.MeasureError, match="short of the CLK pin"):
+        benchpost.receiver_edges(time, receiver, clock, 0.2e-6, 3.8e-6)
+
+
+def test_an_operating_point_from_the_transient_fallback_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(measure.MeasureError, match="transient fallback"):
+        benchpost.direct_operating_point(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("Note: True gmin stepping completed\n")
+    benchpost.direct_operating_point(tmp_path / "run.log")
+    with pytest.raises(measure.MeasureError):
+        benchpost.direct_operating_point(tmp_path / "absent.log")

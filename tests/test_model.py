@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -161,3 +162,13 @@ def test_deck_starts_with_its_title_and_includes_the_cells(tmp_path):
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
     assert lines[2] == f".include {tmp_path / 'cells.spice'}"
     assert "vgain1 gain1_drive 0 {vdd}" in text and "vgain0 gain0_drive 0 0" in text
+
+
+def test_a_deck_whose_operating_point_came_from_the_transient_fallback_fails(tmp_path, monkeypatch):
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write("Warning: source stepping failed\nNote: Transient op started\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(model.subprocess, "run", fake_ngspice)
+    with pytest.raises(model.ModelError, match="transient fallback"):
+        model.run_ngspice(tmp_path, "fallback", "* a deck\n.end\n")

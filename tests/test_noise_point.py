@@ -40,3 +40,9 @@ def test_read_points_fails_on_a_twice_printed_garbled_or_missing_net(tmp_path):
 def test_differences_need_the_same_nets():
     with pytest.raises(noise_point.PointError, match="different nets"):
         noise_point.differences({"out": 0.6}, {"out": 0.6, "vbp": 1.1})
+
+
+def test_read_points_fails_on_a_net_that_is_not_finite(tmp_path):
+    (tmp_path / "nan.log").write_text("point_out_v = nan\n")
+    with pytest.raises(noise_point.PointError, match="point_out_v is nan"):
+        noise_point.read_points(tmp_path / "nan.log")

@@ -247,10 +247,12 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Cause:** the bench needs the sparse solver, since ngspice has no .noise with KLU, and nodes that only leakage holds (off stacks in the decoder, the cells and the buffer-mode switches) leave its Newton steps badly conditioned.
 - **Tried:** gmin stepping in 100 steps with no direct iterations (two corners fell back, and ff_cold moved by 0.06 nV/rtHz), 500 direct iterations (fell back), source stepping in 50 steps (had not finished after several minutes).
 - **Fix:** gmin of 1e-11 S, ten times the default, with which gmin stepping converges at all five corners. en_nv moved by 0.001 nV/rtHz or less at four corners. The noise bench now prints the nets that set its operating point, and `make noise-point` compares them with the top bench at the same state (runs/noise-point.md).
+- **Seen again:** the model bench's own .noise deck, which had the sparse solver but the default gmin, still took its operating point at ss_hot from the transient fallback in the clean-clone CI run of commit 39a98be, where no note showed it. Its fit gave 23.28 uV rms from 10 Hz to 10 kHz, and the same deck with a gmin of 1e-11 S, converged by true gmin stepping, 23.30 uV rms (run outside signoff on the netlists that signoff had generated, OTA and ladder extracted).
+- **Fix:** the model's .noise deck takes the same gmin. The noise bench's post script and the model bench both fail a run whose ngspice log shows the transient fallback.
 
 ### Slow CLK edges at the standard cells
 
-- **Seen:** the design review's whole-circuit case with CLK at 8 MHz, 10 ns edges and 45% duty at the benches' reltol of 1e-4: PHI lasted 5 to 12 clocks instead of 8 at every corner. The cells' Liberty allows at most 1.5 ns of input transition, and the pin's edge, through 1 kOhm and the pad route, was several times that.
+- **Seen:** the design review's whole-circuit case (Fourth review, finding 47) with CLK at 8 MHz, 10 ns edges and 45% duty at the benches' reltol of 1e-4: PHI lasted 5 to 12 clocks instead of 8 at every corner. The cells' Liberty allows at most 1.5 ns of input transition, and the pin's edge, through 1 kOhm and the pad route, was several times that.
 - **Cause:** the sequencer's clock pins took CLK from the pin directly, so the count rested on edges that no corner of the cells was characterised for, and on step control across each slow edge.
 - **Fix:** a receiver in the chopper driver on VDDL, a Schmitt trigger of stacked 2/0.25 um pfets and 1/0.25 um nfets with feedback devices, and a buffer into CLK_SEQ. In a scratch bench of the receiver alone at the five corners (a slow triangle, and 4 MHz with 20 ns edges through 1 kOhm into 15 fF) its thresholds were 1.00 to 1.20 V rising and 0.45 to 0.73 V falling, its hysteresis 0.43 to 0.61 V, its output edges 0.14 to 0.27 ns and its delay about 3.5 ns. Bench clock runs the whole circuit with CLK at 4 and 10 MHz, 20 ns edges and 60% and 40% duty (below, Sequencer cleared by slow CLK edges in ngspice), row clock_receiver_transition holds the receiver's slowest output edge to 1.5 ns, and `make clock-floor` runs bench clock at every corner at a tenth of the reltol (runs/clock-floor.md).
 
@@ -273,8 +275,8 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Seen:** the clean-clone CI run of commit c6f7413, top bench, OTA and ladder extracted: EN fell and rose again during the 4 and 10 MHz trains with 20 ns edges at every corner, 3 to 21 times, and at ss_hot the post script found no whole chopping period in the 4 MHz window and stopped. At tt the count check still passed, because it ran only to EN's first fall, over 205 of the 544 cycles. In the saved points the flops changed state, or were cleared together, within one step of 0.6 to 0.7 ns while the pin's CLK ramped through about 0.6 V rising or 1.1 V falling, with CLK_SEQ steady.
 - **Cause:** step control. A scratch deck of the chopper driver and the sequencer alone, on the netlist that signoff had generated, with the same trains and the bench's options, was cleared and miscounted at ss_hot in the same way. It counted all 98 cycles right at reltol 1e-5, or at reltol 1e-4 with chgtol 1e-15 or 1e-16. The cells' inner nodes hold about 1 fC, a tenth of ngspice's default chgtol, so the truncation test does not see a flop flip within a step. A maximum step of 1 ns did not cure it (21 wrong cycles), nor did gear integration (46), nor the sparse solver in place of KLU. A version with the receiver's Schmitt stage on a header of its own, so that its crossover current left VDDL, was still cleared (7 wrong cycles), so that current does not cause it.
 - **Fix:** the slow-clock case moved to bench clock, a whole-circuit run of 9 us with CLK at 4 and 10 MHz, 20 ns edges and 60% and 40% duty from before CHOP rises, at chgtol 1e-15. In the scratch deck chgtol 1e-15 took twice the time points of the default, so the top bench, whose chopped part is 70 us long, keeps the default, and its 4 and 10 MHz trains are back to 2 ns edges. The top bench's count check now runs to CHOP's fall whatever EN does, so a clear or a new entry counts as wrong cycles.
-- **Not yet met:** in the clean-clone CI run of commit bcda03b, bench clock counted right at ss_hot only. At tt, ss_cold, ff_cold and ff_hot 32 to 35 of 46 or 47 cycles were wrong, and at every one of those corners but ss_cold EN fell and rose again three to five times with CHOP high. The scratch deck that chgtol 1e-15 had cured held only the chopper driver and the sequencer, and the bench was tried at ss_hot alone before the run. `make clock-floor`, bench clock at tt at reltol 1e-5 with chgtol 1e-15, counted all 46 cycles right (runs/clock-floor.md), so we still take the miscount for step control, but that is shown at tt only. Row sequencer_slow_clock stands in signoff/pending with its figure. The next step is a run of bench clock at a tenth of the reltol at the other four corners, and its cost against CI's time.
-- **Second look:** the scratch deck of the chopper driver and the sequencer (CLK at 8 MHz with 2 ns edges, then 4 MHz and 10 MHz with 20 ns edges and 60% and 40% duty, then 8 MHz again, 98 cycles from EN's rise), run at the other four corners at the bench's options, was cleared or miscounted at all four (1 to 23 wrong cycles before EN first fell). We saved every node of the tt run to 6.4 us. At 5.7545 us, with the pin's CLK at 0.40 V on a 20 ns rising edge and CLK_SEQ steady at 0 V, a step of 2.18 ns was followed by one of 0.41 ns in which the flop of count bit 1 went from 1.80 to 0.12 V and the master latch of the PHI flop flipped with it. Neither flop's clock or reset pin moved by more than 20 mV, which VDDL's dip of 25 mV in the same step accounts for, and inner nodes of the flops read 2.28 V and -0.47 V in that step. A latch whose inputs hold still cannot flip, so this is the solver stepping onto the other state of a bistable node, not an upset of the circuit. The kit's netlist of the cells gives their transistors no junction areas, so the inner nodes carry only gate and overlap charge.
+- **Not yet met:** in the clean-clone CI run of commit bcda03b, bench clock counted right at ss_hot only. At tt, ss_cold, ff_cold and ff_hot 32 to 35 of 46 or 47 cycles were wrong, and at every one of those corners but ss_cold EN fell and rose again three to five times with CHOP high. The scratch deck that chgtol 1e-15 had cured held only the chopper driver and the sequencer, and the bench was tried at ss_hot alone before the run. `make clock-floor`, bench clock at tt at reltol 1e-5 with chgtol 1e-15, counted all 46 cycles right (runs/clock-floor.md), so we still took the miscount for step control, though then at tt only. Row sequencer_slow_clock stands in signoff/pending with its figure. The other four corners followed (Attempts on the numerics and Where it stands, below).
+- **Second look:** the scratch deck of the chopper driver and the sequencer (CLK at 8 MHz with 2 ns edges, then 4 MHz and 10 MHz with 20 ns edges and 60% and 40% duty, then 8 MHz again, 98 cycles from EN's rise), run at the other four corners at the bench's options, was cleared or miscounted at all four (1 to 23 wrong cycles before EN first fell). The tt run saved every node to 6.4 us. At 5.7545 us, with the pin's CLK at 0.40 V on a 20 ns rising edge and CLK_SEQ steady at 0 V, a step of 2.18 ns was followed by one of 0.41 ns in which the flop of count bit 1 went from 1.80 to 0.12 V and the master latch of the PHI flop flipped with it. Neither flop's clock or reset pin moved by more than 20 mV, which VDDL's dip of 25 mV in the same step accounts for, and inner nodes of the flops read 2.28 V and -0.47 V in that step. A latch whose inputs hold still cannot flip, so this is the solver stepping onto the other state of a bistable node, not an upset of the circuit. The kit's netlist of the cells gives their transistors no junction areas, so the inner nodes carry only gate and overlap charge.
 - **Attempts on the numerics:** each on the scratch deck at the five corners, reltol 1e-4 and vntol 1e-5 unless named, the runs taking 240 to 375 s of CPU at the bench's options on a shared machine, so the ratios below are rough. A corner counts right when all 98 cycles match the count and EN stays high.
 
   | options | corners that count right | CPU against the bench's options |
@@ -289,7 +291,7 @@ The entries below were met while the chopped mode was built. Unless an entry say
   | reltol 1e-5, chgtol 1e-15 | all five (ss_hot without chgtol) | 1.6 to 1.8 |
 
   Only a tighter truncation test as a whole cures it. trtol and reltol scale every tolerance of that test, while chgtol only lowers its floor, and abstol, Newton's iteration limit and extra node capacitance or conductance did not cure it. `make clock-floor` now runs bench clock at a tenth of its reltol at every corner, on the whole circuit with the OTA and ladder extracted (runs/clock-floor.md). It counted all 46 cycles right at all five corners, with the receiver's slowest edge at 0.361 ns (ss_cold), and took 2.0 to 2.2 times the time points of the CI run of commit bcda03b, about 15 to 20 minutes of CPU a corner on a shared machine, as read from the process list.
-- **Where it stands:** the count holds in the slow-clock case at every corner wherever the truncation test is tight enough, and misses at the bench's own numerics at four corners. In CI bench clock's five runs start after bench chop's 150 and end the sign-off run, and CI's last run took 114 minutes in all against its stop at two hours, so a bench clock of twice the CPU would take CI past that stop. Row sequencer_slow_clock therefore stays in signoff/pending with its figure at the bench's numerics.
+- **Where it stands:** the count holds in the slow-clock case at every corner wherever the truncation test is tight enough, and misses at the bench's own numerics at four corners. In CI bench clock's five runs start after bench chop's 150 and end the sign-off run, and CI's run of commit 444a7df took 112 minutes (6,701 s) in all, and the one before it 114, against its stop at two hours, so a bench clock of twice the CPU would take CI past that stop. Row sequencer_slow_clock therefore stays in signoff/pending with its figure at the bench's numerics.
 
 ### CI's cost, line by line
 
@@ -317,7 +319,7 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Seen:** `make` in a fresh clone with an empty HOME, run at low priority beside the clean-clone CI run of commit bcda03b and `make power-up`: all ten gm/ID sweeps stopped at their 600 s time-out and make failed before any bench.
 - **Cause:** lepbridgeamp/gmid.py limited each ngspice sweep by wall-clock time, which a loaded machine stretches without bound.
 - **Fix:** the sweeps have no time-out; each is a fixed count of points. `make` in a fresh clone of commit f141400 then built the tables, the sizing report, both layouts and the sequencer and started the top bench at tt, and was stopped there after 33 minutes for want of time, so finding 48's check of the README's first command is not finished.
-- **Seen again:** `make` in a fresh clone of commit 2faf7fc with an empty HOME, at the lowest priority beside `make power-up`, `make clock-floor` and the clean-clone CI run of commit 39a98be, built the tables, the sizing report, both layouts and the sequencer again, and then failed when the top bench at tt reached its time-out of 110 minutes of wall time with 22 minutes of CPU. That was the priority we gave it, not the Makefile, but the README's first command has still not been seen to finish in a fresh clone.
+- **Seen again:** `make` in a fresh clone of commit 2faf7fc with an empty HOME, at the lowest priority beside `make power-up`, `make clock-floor` and the clean-clone CI run of commit 39a98be, built the tables, the sizing report, both layouts and the sequencer again, and then failed when the top bench at tt reached its time-out of 110 minutes of wall time with 22 minutes of CPU. That was the run's priority, not the Makefile, but the README's first command has still not been seen to finish in a fresh clone.
 
 ### Power-up with CHOP high not finished
 
