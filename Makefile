@@ -14,7 +14,7 @@ TABLES := build/gmid/nfet_01v8_tt.npz
 BLOCKS := ota ladder
 LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all packages gmid sizing sequencer typical layout pictures datasheet operating-point crossings ladder-choice floor clock-floor power-up noise-point check test signoff clean
+.PHONY: all packages gmid sizing sequencer typical layout pictures datasheet operating-point crossings ladder-choice floor clock-floor top-floor power-up noise-point check test signoff clean
 
 all: sizing typical
 
@@ -51,13 +51,18 @@ $(SEQUENCER): build/sequencer/sequencer.v lepbridgeamp/cellmap.py | packages
 	$(PYTHON) -m lepbridgeamp.cellmap build/sequencer/sequencer.v $@ --ports "$(SEQUENCER_PORTS)"
 
 # TYPICAL BENCHES
-# One signoff sim a bench at tt, each in its own folder, then their rows as one table
+# One signoff sim a bench at tt, each in its own folder, then their rows as one table. A bench
+# whose signoff sim fails, on a missed row or a run that gave no value, still leaves its status,
+# so that every bench runs and the table shows them all before make fails with their names.
 typical: $(addprefix build/typical/,$(addsuffix .done,$(BENCHES)))
 	@$(PYTHON) -m lepbridgeamp.table $(addprefix build/typical/,$(BENCHES))
+	@failed=$$(for bench in $(BENCHES); do \
+		[ "$$(cat build/typical/$$bench.status 2>/dev/null)" = 0 ] || echo $$bench; done); \
+	if [ -n "$$failed" ]; then echo "make: signoff sim failed at tt for" $$failed; exit 1; fi
 
 build/typical/%.done: spice/*.spice benches/%.spice benches/include/*.spice lepbridgeamp/*.py signoff/lepbridgeamp.toml $(SEQUENCER) $(LAYOUTS)
 	@mkdir -p build/typical
-	signoff sim signoff/lepbridgeamp.toml $* --corner tt --out build/typical/$*
+	signoff sim signoff/lepbridgeamp.toml $* --corner tt --out build/typical/$*; echo $$? > build/typical/$*.status
 	@touch $@
 
 # LAYOUT
@@ -100,6 +105,10 @@ floor: layout sequencer
 # Bench clock at every corner at a tenth of its reltol, recorded in runs/clock-floor.md
 clock-floor: layout sequencer
 	$(PYTHON) -m lepbridgeamp.clock_floor
+
+# The top bench at tt at its own reltol and at a tenth of it, recorded in runs/top-floor.md
+top-floor: layout sequencer
+	$(PYTHON) -m lepbridgeamp.top_floor
 
 # The whole circuit powering up with CHOP tied to VDD and CLK running, at every corner, recorded in
 # runs/power-up.md

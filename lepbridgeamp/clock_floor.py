@@ -50,7 +50,8 @@ def main(argv=None):
         deck, reltol = floor.tighter_deck(DECK.read_text())
         FOLDER.mkdir(parents=True, exist_ok=True)
         (FOLDER / "clock_floor.spice").write_text(deck)
-        spec = recorded.simulate(FOLDER, "clock_floor", CONFIGURATION, CORNERS, arguments.jobs)
+        spec = recorded.simulate(FOLDER, "clock_floor", CONFIGURATION, ["clock_floor"], CORNERS,
+                                 arguments.jobs) / "clock_floor"
         results = {corner: recorded.read_figures(spec / corner / "post.log", FIGURES) for corner in CORNERS}
     except (recorded.RecordedError, floor.FloorError, OSError, ValueError) as error:
         print(f"clock_floor: {error}", file=sys.stderr)

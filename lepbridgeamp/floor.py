@@ -74,10 +74,10 @@ class FloorError(Exception):
 
 # DECKS
 def tighter_deck(text, factor=10):
-    """The chop deck with its reltol divided by factor, and that reltol."""
+    """A bench deck with its reltol divided by factor, and that reltol."""
     matches = RELTOL.findall(text)
     if len(matches) != 1:
-        raise FloorError(f"bench chop must set reltol in one .options line, found {len(matches)}")
+        raise FloorError(f"the deck must set reltol in one .options line, found {len(matches)}")
     reltol = float(matches[0][1])
     return RELTOL.sub(lambda match: f"{match.group(1)}{reltol / factor:g}{match.group(3) or ''}", text), reltol
 

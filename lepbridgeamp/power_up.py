@@ -69,7 +69,8 @@ def main(argv=None):
         if arguments.again:
             spec = FOLDER / "run" / "spec" / "power_up"
         else:
-            spec = recorded.simulate(FOLDER, "power_up", CONFIGURATION, CORNERS, arguments.jobs)
+            spec = recorded.simulate(FOLDER, "power_up", CONFIGURATION, ["power_up"], CORNERS,
+                                     arguments.jobs) / "power_up"
         results = {corner: recorded.read_figures(spec / corner / "post.log", FIGURES) for corner in CORNERS}
         text, verdict = record(results)
     except (recorded.RecordedError, OSError, ValueError) as error:

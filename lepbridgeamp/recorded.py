@@ -24,18 +24,38 @@ def read_figures(path, names):
     return figures
 
 
-def simulate(folder, bench, configuration, corners, jobs):
-    """One signoff sim of a bench at the corners, from a configuration written into folder.
+def read_all(path):
+    """Every figure of a post log, each line NAME = VALUE."""
+    figures = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"(\w+) = (\S+)", line)
+        if not found:
+            raise RecordedError(f"{path}: unparsed line {line!r}")
+        name, value = found.groups()
+        if name in figures:
+            raise RecordedError(f"{path}: {name} is printed twice")
+        figures[name] = float(value)
+        if not math.isfinite(figures[name]):
+            raise RecordedError(f"{path}: {name} is {value}")
+    if not figures:
+        raise RecordedError(f"{path}: no figure")
+    return figures
 
-    Returns the bench's spec folder, which holds one folder a corner.
+
+def simulate(folder, name, configuration, benches, corners, jobs):
+    """One signoff sim of the benches at the corners, from a configuration written into folder.
+
+    Returns the run's spec folder, which holds one folder a bench and in it one a corner.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    config = folder / f"{bench}.toml"
+    config = folder / f"{name}.toml"
     config.write_text(configuration)
     out = folder / "run"
-    command = ["signoff", "sim", str(config), bench, "--corner", ",".join(corners), "-j", str(jobs),
+    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners), "-j", str(jobs),
                "--out", str(out)]
     if subprocess.run(command, cwd=ROOT).returncode != 0:
-        raise RecordedError(f"signoff sim of bench {bench} failed")
-    return out / "spec" / bench
+        raise RecordedError(f"signoff sim of {' and '.join(benches)} failed")
+    return out / "spec"

@@ -185,6 +185,7 @@ The project needs these tools on the machine:
 | `make sequencer` | the sequencer synthesised by Yosys and mapped onto the kit's transistors in build/sequencer |
 | `make floor` | bench chop at tt and ss_hot, 10 samples each, at its own reltol, at a tenth of it and as one long record from the static preset, recorded in runs/chop-floor.md |
 | `make clock-floor` | bench clock at every corner at a tenth of its reltol, recorded in runs/clock-floor.md |
+| `make top-floor` | the top bench at tt at its own reltol and at a tenth of it, recorded in runs/top-floor.md |
 | `make power-up` | the whole circuit powering up with CHOP tied to VDD and CLK running, at every corner, recorded in runs/power-up.md (`python3 -m lepbridgeamp.power_up --again` records again from the last run's post logs) |
 | `make noise-point` | the noise bench's operating point against the top bench's at the same state, from a sign-off run (RUN as for `make datasheet`, RUN_NAME naming it in the record), recorded in runs/noise-point.md |
 | `make layout`, `make pictures` | the GDS of the drawn blocks in build/gds, and their pictures in doc/ |
@@ -205,7 +206,7 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
 | layout/ | one klayout.db script a drawn block, and the picture script |
 | benches/ | plain ngspice decks, one a bench, and the fixtures they share (benches/include); the sequencer's Icarus benches in benches/logic |
-| lepbridgeamp/ | gm/ID sweep (gmid.py), sizing (sizing.py), raw-file reader (rawfile.py), measurements (measure.py), the post scripts of the benches (benchpost.py) with the chopped-mode measurements they share (chop.py), the settling and noise model with its command bench (model.py), the logic bench (logic.py), the cell mapping of the sequencer (cellmap.py), the recorded sweeps and cases (crossings.py, ladder_choice.py, floor.py, clock_floor.py, power_up.py, noise_point.py) with the figure reading and signoff call that two of them share (recorded.py), the table that `make` prints (table.py), the operating-point table (operating_point.py), the datasheet and README results table (datasheet.py with its template datasheet.md.in) and their curves (plots.py) |
+| lepbridgeamp/ | gm/ID sweep (gmid.py), sizing (sizing.py), raw-file reader (rawfile.py), measurements (measure.py), the post scripts of the benches (benchpost.py) with the chopped-mode measurements they share (chop.py), the settling and noise model with its command bench (model.py), the logic bench (logic.py), the cell mapping of the sequencer (cellmap.py), the recorded sweeps and cases (crossings.py, ladder_choice.py, floor.py, clock_floor.py, top_floor.py, power_up.py, noise_point.py) with the figure reading and signoff call that three of them share (recorded.py), the table that `make` prints (table.py), the operating-point table (operating_point.py), the datasheet and README results table (datasheet.py with its template datasheet.md.in) and their curves (plots.py) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet and sizing report (both generated), design review, design failures, curves and layout pictures |
