@@ -487,7 +487,9 @@ undrawn_blocks.
        depend on the layouts they simulate.
      - serious
      - Every target that simulates depends on the layouts and the sequencer's netlist.
-     - make check in the clean-clone CI runs of commits bcda03b and 39a98be, with an empty HOME. make in a
-       fresh clone first failed on the gm/ID sweeps' time-out on a loaded machine (doc/failures.md,
-       gm/ID sweeps timed out on a loaded machine); its reruns reached the top bench, and
-       were stopped there or starved into its time-out, unfinished.
+     - Partly covered. make check passed in the clean-clone CI runs of commits bcda03b and
+       39a98be, with an empty HOME. make in a fresh clone of commit 444a7df built every layout
+       and ran the top bench and twelve more, and stopped when bench clock missed the pending row
+       sequencer_slow_clock. make now runs every bench, prints the table and fails naming
+       bench clock, which has not yet been run in a fresh clone (doc/failures.md, make stopped
+       at the first bench with a missed row).

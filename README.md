@@ -179,7 +179,7 @@ The project needs these tools on the machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables (build/gmid), writes doc/sizing.md, draws the layouts, synthesises the sequencer and runs every circuit bench at tt, then prints their rows as one table (the top bench alone took 56 minutes at tt in a CI run on the machine of the latest runs) |
+| `make` | builds the gm/ID tables (build/gmid), writes doc/sizing.md, draws the layouts, synthesises the sequencer and runs every circuit bench at tt, then prints their rows as one table, and fails naming any bench with a missed row, today bench clock for the pending row sequencer_slow_clock (in a fresh clone of commit 444a7df, up to bench clock, 79 minutes and 151 CPU-minutes on the machine of the latest runs) |
 | `make check` | draws the layouts, runs pytest, then `signoff run` on every configuration in signoff/ |
 | `make gmid`, `make sizing` | the tables alone, or the sizing report |
 | `make sequencer` | the sequencer synthesised by Yosys and mapped onto the kit's transistors in build/sequencer |

@@ -321,6 +321,12 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Fix:** the sweeps have no time-out; each is a fixed count of points. `make` in a fresh clone of commit f141400 then built the tables, the sizing report, both layouts and the sequencer and started the top bench at tt, and was stopped there after 33 minutes for want of time, so finding 48's check of the README's first command is not finished.
 - **Seen again:** `make` in a fresh clone of commit 2faf7fc with an empty HOME, at the lowest priority beside `make power-up`, `make clock-floor` and the clean-clone CI run of commit 39a98be, built the tables, the sizing report, both layouts and the sequencer again, and then failed when the top bench at tt reached its time-out of 110 minutes of wall time with 22 minutes of CPU. That was the run's priority, not the Makefile, but the README's first command has still not been seen to finish in a fresh clone.
 
+### make stopped at the first bench with a missed row
+
+- **Seen:** `make` in a fresh clone of commit 444a7df with an empty HOME, at normal priority beside five runs of `make power-up`, built the tables, the sizing report, both layouts and the sequencer and ran the typical benches at tt in order, the top bench in about 40 minutes. It stopped at bench clock, whose row sequencer_slow_clock missed at tt (35 wrong cycles of 47, as in the sign-off runs), after 79 min 24 s and 151 CPU-minutes. null_loop and nuller_input did not run, and no table was printed. The clone's files were unchanged after it.
+- **Cause:** each typical bench was a make target that failed with its signoff sim, so the first bench with a missed row ended the run.
+- **Fix:** each typical bench leaves signoff sim's exit status beside its folder, every bench runs, the table of all their rows is printed, and make then fails naming the benches whose signoff sim failed. While sequencer_slow_clock misses at tt, the README's first command therefore ends in an error that names bench clock. The fixed Makefile has not yet been run in a fresh clone.
+
 ### Power-up with CHOP high not finished
 
 - **Seen:** `make power-up`, the whole circuit powering up with CHOP tied to VDD at all five corners, ran each corner for 88 minutes of CPU without finishing its 60 us and was stopped. An earlier attempt had stopped at its time-out of 120 minutes.
