@@ -458,9 +458,10 @@ undrawn_blocks.
      - make power-up runs the whole circuit powering up with CHOP tied to VDD and CLK running,
        at every corner, checks the count against the best-fitting start and reads the chopped
        offset after it. Until it has, the datasheet keeps the rule.
-     - Partly covered: the power-up held at ss_cold, the one corner that finished, and the
-       other four stopped at the run's time-out, so runs/power-up.md is not made and the rule
-       stays (doc/failures.md, Power-up with CHOP high not finished).
+     - Partly covered: the power-up held at tt, ss_cold and ff_cold, the corners that
+       finished, and ss_hot and ff_hot were stopped unfinished after about 2 h 52 min of CPU, so
+       runs/power-up.md is not made and the rule stays (doc/failures.md, Power-up with CHOP high
+       not finished).
    * - 46
      - The models configuration's no_liberty reason said there was no logic, and make printed
        its table without the rows' names.

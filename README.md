@@ -132,7 +132,7 @@ Every row of the specification is met in the extracted run. Of our own rows, seq
 
 With CHOP = 0 the amplifier is today's, with the auxiliary pair and the nuller's input added. The loop bench runs a second pass with the nuller enabled and held in phase 1, and its rows take the worse pass. In the extracted run the nuller's load costs 0.6 deg at gains 2, 4 and 8 (53.8 deg at ff_hot against 54.4 with it off). The gain-8 error, mean and 3 sigma, stays within the review's 0.80% at every corner (-0.596% at ff_hot). The offset sigma reads 1.66 mV at tt, against 1.32 mV in the extracted sign-off run before the auxiliary pair was added. The added devices take their own mismatch draws, so the 30 samples are not those of the earlier run, and a sigma from 30 samples carries a standard error of about 13%. We have not separated that from a real increase.
 
-In the chopped mode the extracted run gives a worst offset, mean and 3 sigma of 30 samples, of +44.2 uV at ss_hot and -32.2 uV at ss_cold, against plus or minus 100 uV, read at the periodic steady state of the nulling loop. Bench chop finds that state in one run. Two shots of two chopping periods give the drift of the integrator's differential state at two states, the record of eight periods starts from the zero of the line through them, and where that record still drifts a second line step gives a new record (7 of the 150 runs). The post script fails any record whose integrator drifts as more than 1 uV of input offset would make, and the worst record left 0.49 uV. The figure read before the loop had settled was +38.4 and -32.3 uV. runs/chop-floor.md, made before the second line step, puts the numerical floor at 0.46 uV at tt and 0.58 uV at ss_hot (ten samples each, reltol 1e-4 against 1e-5), and a record of 46 us from the static preset within 0.34 and 0.38 uV of the shot figure. The ripple at OUT is at most 0.718 mV peak to peak at gain 8 (ff_hot, one sample of 30), the gain-8 error with the nulling loop closed is at most -0.281% (ss_cold), and the nulling loop keeps at least 88.2 deg of phase margin with a crossover of 26.4 to 55.3 kHz. The top bench runs the whole circuit with the sequencer as transistors at every corner, first through every GAIN and TM code with CHOP = 0 and then through a chopped sequence. In it the sequencer's PHI and SAMPLE followed the count of CLK edges in every one of the 544 cycles after EN rose, at every corner, the offset settled to within 100 uV of its final value 14.7 to 21.7 us after CHOP rose with the integrator preset 4 mV away, and the offset at gain 1 with INP at 0.2 and 0.7 V stayed within 11.1 uV. CHOP falling with CLK stopped dropped EN within 1.18 ns, and the offset with CHOP = 0 afterwards came back within 1.9 uV of its value before. The supply current with CHOP = 1 is 147.7 uA at tt, 6.5 uA above CHOP = 0, and IDDQ in TM 11 with the sequencer's cells is at most 146 nA (ff_hot). These figures are from the same extracted run, in which the top bench's CLK has 2 ns edges. Bench clock runs the whole circuit with CLK at the datasheet's limits, 4 and 10 MHz with 20 ns edges and 60% and 40% duty. The receiver's slowest output edge was 0.36 ns (ss_cold), against the cells' 1.5 ns, but the count went wrong at four corners (row sequencer_slow_clock, pending). At a tenth of the reltol it counted all 46 cycles right at every corner (runs/clock-floor.md). In a deck of the chopper driver and the sequencer alone, which saved every node, ngspice flipped a flop whose clock and reset pins held still, and only a tighter truncation test cured it, so we take the miscount for the solver, as doc/failures.md records. That tighter bench takes twice the time points, which would take CI past its two-hour stop. The top bench has no run at a tenth of its reltol, so its microvolt figures have no recorded numerical floor. In runs of an earlier timeline, 1.6 us longer, between a largest step of 10 and of 20 ns at every corner, chop_input_range and chop_release moved by at most 0.2 uV and the fitted offset_read_chopped by up to 1.6 uV (ss_hot). That bounds the step setting only, not reltol.
+In the chopped mode the extracted run gives a worst offset, mean and 3 sigma of 30 samples, of +44.2 uV at ss_hot and -32.2 uV at ss_cold, against plus or minus 100 uV, read at the periodic steady state of the nulling loop. Bench chop finds that state in one run. Two shots of two chopping periods give the drift of the integrator's differential state at two states, the record of eight periods starts from the zero of the line through them, and where that record still drifts a second line step gives a new record (7 of the 150 runs). The post script fails any record whose integrator drifts as more than 1 uV of input offset would make, and the worst record left 0.49 uV. The figure read before the loop had settled was +38.4 and -32.3 uV. runs/chop-floor.md, made before the second line step, puts the numerical floor at 0.46 uV at tt and 0.58 uV at ss_hot (ten samples each, reltol 1e-4 against 1e-5), and a record of 46 us from the static preset within 0.34 and 0.38 uV of the shot figure. The ripple at OUT is at most 0.718 mV peak to peak at gain 8 (ff_hot, one sample of 30), the gain-8 error with the nulling loop closed is at most -0.281% (ss_cold), and the nulling loop keeps at least 88.2 deg of phase margin with a crossover of 26.4 to 55.3 kHz. The top bench runs the whole circuit with the sequencer as transistors at every corner, first through every GAIN and TM code with CHOP = 0 and then through a chopped sequence. In it the sequencer's PHI and SAMPLE followed the count of CLK edges in every one of the 544 cycles after EN rose, at every corner, the offset settled to within 100 uV of its final value 14.7 to 21.7 us after CHOP rose with the integrator preset 4 mV away, and the offset at gain 1 with INP at 0.2 and 0.7 V stayed within 11.1 uV. CHOP falling with CLK stopped dropped EN within 1.18 ns, and the offset with CHOP = 0 afterwards came back within 1.9 uV of its value before. The supply current with CHOP = 1 is 147.7 uA at tt, 6.5 uA above CHOP = 0, and IDDQ in TM 11 with the sequencer's cells is at most 146 nA (ff_hot). These figures are from the same extracted run, in which the top bench's CLK has 2 ns edges. Bench clock runs the whole circuit with CLK at the datasheet's limits, 4 and 10 MHz with 20 ns edges and 60% and 40% duty. The receiver's slowest output edge was 0.36 ns (ss_cold), against the cells' 1.5 ns, but the count went wrong at four corners (row sequencer_slow_clock, pending). At a tenth of the reltol it counted all 46 cycles right at every corner (runs/clock-floor.md). In a deck of the chopper driver and the sequencer alone, which saved every node, ngspice flipped a flop whose clock and reset pins held still, and only a tighter truncation test cured it, so we take the miscount for the solver, as doc/failures.md records. That tighter bench takes twice the time points, which would take CI past its two-hour stop. `make top-floor` ran the top bench at tt at its own reltol and at a tenth of it (runs/top-floor.md). Its microvolt figures moved by at most 0.78 uV (offset_read_chopped's figure), the count stayed right, and the run at its own reltol matched the clean-clone CI run of commit 39a98be to the printed digit. The other corners have no such run. In runs of an earlier timeline, 1.6 us longer, between a largest step of 10 and of 20 ns at every corner, chop_input_range and chop_release moved by at most 0.2 uV and the fitted offset_read_chopped by up to 1.6 uV (ss_hot). That bounds the step setting only, not reltol.
 
 The model (lepbridgeamp/model.py, bench model) fits a two-pole OTA and the ladder tap's pole and zero to the gain-4 loop-gain run at each corner, takes the slew rates from its own gain-1 step, and predicts the 1% settling time of a 200 mV step at gain 4 within 3.17% of the extracted transistors at worst (tt, 320 against 311 ns). Without the tap's pole and zero it was 30% short, as doc/failures.md records. The model is of the amplifier with CHOP = 0. Its fit to the gain-8 .noise spectrum gives 23.3 to 25.2 uV rms from 10 Hz to 10 kHz, referred to the input. These model figures are from the sign-off run of `make check`, with the model's parameters taken from the extracted netlist. doc/datasheet.md gives every row's spread over the corners, the curves and the tester procedure for each TM code and for the chopped offset read, from the same run.
 
@@ -196,7 +196,7 @@ The project needs these tools on the machine:
 | `signoff sim signoff/lepbridgeamp.toml BENCH --corner CORNER` | one bench at one corner, while designing (`--schematic` for the schematics of the drawn blocks) |
 | `signoff extract signoff/ota.toml ota` | LVS of one drawn block in seconds, while drawing |
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores, and with it a clean clone of commit d1b4291 took 24 min 51 s and 182.1 CPU-minutes on the machine of that time. The machine of the latest runs runs ngspice about 2.9 times slower. On it the clean-clone CI run of commit bcda03b, with bench chop shot to its steady state, took 144 min 16 s on 8 cores and 839 CPU-minutes, sharing the machine with `make power-up`. Its benches ran for 1,034 minutes in all, bench chop's 150 runs for 627 of them and the top bench for 287, with the top bench at ff_cold the longest run at 75 minutes. The clean-clone CI run of commit 39a98be, which adds nothing to CI's benches, took 150 min 51 s and 867 CPU-minutes (860 min 51 s user, 6 min 14 s sys), sharing the machine with `make power-up` for all but its last seven minutes, and ended in SIGNOFF OPEN for the models configuration, with only the rows of signoff/pending failing, and SIGNOFF PASS for the OTA and the ladder. doc/failures.md (section CI's cost, line by line) gives the budget bench by bench and what the drawings of the other five blocks will add.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make check`. Before the chopped mode, a clean clone of commit 854d600 took 5 min 55 s on 8 cores, and with it a clean clone of commit d1b4291 took 24 min 51 s and 182.1 CPU-minutes on the machine of that time. The machine of the latest runs runs ngspice about 2.9 times slower. On it the clean-clone CI run of commit bcda03b, with bench chop shot to its steady state, took 144 min 16 s on 8 cores and 839 CPU-minutes, sharing the machine with `make power-up`. Its benches ran for 1,034 minutes in all, bench chop's 150 runs for 627 of them and the top bench for 287, with the top bench at ff_cold the longest run at 75 minutes. The clean-clone CI run of commit 39a98be, which adds nothing to CI's benches, took 150 min 51 s and 867 CPU-minutes (860 min 51 s user, 6 min 14 s sys), sharing the machine with `make power-up` for all but its last seven minutes, and ended in SIGNOFF OPEN for the models configuration, with only the rows of signoff/pending failing, and SIGNOFF PASS for the OTA and the ladder. The clean-clone CI run of commit b7b93b6 took 109 min 35 s and 784 CPU-minutes (778 min 52 s user, 5 min 25 s sys), with the machine to itself but for four runs at the lowest priority, and ended the same way, with 277 tests passed and the three planted faults caught. doc/failures.md (section CI's cost, line by line) gives the budget bench by bench and what the drawings of the other five blocks will add.
 
 ## Repository
 
@@ -216,6 +216,6 @@ CI runs `bash .ci/run`, which installs the Python packages and calls `make check
 
 signoff/pending holds five rows and one item of our own. The stretch row input_noise misses its goal (doc/failures.md). The rows flow_violations, flow_slack_slow and flow_slack_fast wait for the sequencer's pass through the kit's stock OpenROAD flow, which is the next work, so the models configuration ends in SIGNOFF OPEN. Row sequencer_slow_clock waits for numerics that count right in bench clock at every corner. Every other row of the specification, and every other row of our own, is met with the OTA and the ladder extracted.
 
-CI misses its budget of 25 minutes and 165 CPU-minutes, which would leave 15 of CI's 180 CPU-minutes for the blocks still to be drawn, by far on the machine of the latest runs. CI's run of commit 444a7df took 112 minutes (6,701 s) and the one before it 114, near its stop at two hours, and our clean-clone runs on a shared machine went past it (doc/failures.md, CI's cost, line by line). Row sequencer_slow_clock is missed at four corners in bench clock at the bench's own reltol, and counts right at every corner at a tenth of it, which CI's time does not allow. `make power-up`, the power-up with CHOP tied to VDD, has finished at ss_cold only, where it held, and the other four corners stopped at the run's time-out, so the datasheet keeps the rule that the host holds CHOP low at power-up.
+CI misses its budget of 25 minutes and 165 CPU-minutes, which would leave 15 of CI's 180 CPU-minutes for the blocks still to be drawn, by far on the machine of the latest runs. CI's run of commit 444a7df took 112 minutes (6,701 s) and the one before it 114, near its stop at two hours, and our clean-clone runs on a shared machine went past it (doc/failures.md, CI's cost, line by line). Row sequencer_slow_clock is missed at four corners in bench clock at the bench's own reltol, and counts right at every corner at a tenth of it, which CI's time does not allow. `make power-up`, the power-up with CHOP tied to VDD, has finished at tt and ss_cold, where it held, and ff_cold finished later and held too, ss_hot and ff_hot were stopped unfinished after nearly 3 hours of CPU each, so the datasheet keeps the rule that the host holds CHOP low at power-up.
 
 The model (lepbridgeamp/model.py) is of the amplifier with CHOP = 0 and has not yet gained the chopped mode's residual offset, ripple and folded noise estimate. The item undrawn_blocks stands for the bias bank, the gain decoder, the test multiplexer, the nuller and the chopper driver, which are not drawn yet, so the whole-circuit rows run on their schematics with estimated wire loads, and signoff labels those rows "on the schematic" although the OTA and the ladder in them are extracted.

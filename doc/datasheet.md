@@ -226,5 +226,5 @@ A high IDDQ points to a leaking device or a gate that power-down leaves floating
 - Extraction is capacitance only. Wire resistance in the ladder's current path and the REF route is estimated by hand in doc/sizing.md.
 - The crossings of the ranges (runs/crossings.md) were run on the schematic only, before the chopped mode.
 - ngspice devices are silent in transient, so noise comes from .noise alone, and the chopped mode's noise is not simulated. The model is of the amplifier with CHOP = 0, and has not yet gained the chopped mode's residual offset, ripple and folded noise estimate.
-- The chopped offset is taken from eight periods that start at the periodic steady state which bench chop shoots to. runs/chop-floor.md gives its numerical floor and its distance from a long record, on ten samples at tt and ss_hot, from a run made before bench chop took its second line step where a record still drifts. The top bench's microvolt figures have no run at a tenth of their reltol.
+- The chopped offset is taken from eight periods that start at the periodic steady state which bench chop shoots to. runs/chop-floor.md gives its numerical floor and its distance from a long record, on ten samples at tt and ss_hot, from a run made before bench chop took its second line step where a record still drifts. The top bench's microvolt figures moved by at most 0.78 uV at a tenth of their reltol at tt (runs/top-floor.md), and have no such run at the other corners.
 - There are no pads, no ESD structures and no trim.

@@ -312,7 +312,7 @@ The entries below were met while the chopped mode was built. Unless an entry say
 
   Bench chop's runs grew from about 0.5 to about 4.2 minutes each, 2.9 times from the machine and the rest from trtol 20 (about 40%), the shots and the second line step, and the load of `make power-up` beside it. The ota and ladder configurations take a few minutes beside the models configuration.
 - **Drawings to come:** the OTA's 111 and the ladder's 32 schematic devices added 1,157 equations when extracted. The bias bank (13 devices), decoder (36), test multiplexer (39), nuller (102) and chopper driver (124) hold 314 more. At the same rate they would add about 2,500 equations to the top cell's 4,432, about 55% more CPU for every whole-circuit run, and the nuller and chopper driver about 40% more for each run of bench chop. We take 20 to 70% as the range until each block is drawn.
-- **Not met:** CI's time and CPU budget. CI's run of commit c6f7413 took 99 minutes, and ours of commit bcda03b, which adds bench clock and the second line step, 144 minutes on a shared machine, near or over CI's stop at two hours. On 2 cores it would take several times as long. No saving was made that shortens a settled window or drops a sample or corner. The clean-clone CI run of commit 39a98be, with the same benches, took 150 min 51 s and 867 CPU-minutes (860 min 51 s user, 6 min 14 s sys), sharing the machine with five runs of `make power-up`, at normal priority for its first 70 minutes and at low priority after. Its benches ran for 1,068 minutes in all, bench chop's 150 runs for 503 of them and the top bench's five for 417, with the top bench at ff_cold the longest run at 97 minutes.
+- **Not met:** CI's time and CPU budget. CI's run of commit c6f7413 took 99 minutes, and ours of commit bcda03b, which adds bench clock and the second line step, 144 minutes on a shared machine, near or over CI's stop at two hours. On 2 cores it would take several times as long. No saving was made that shortens a settled window or drops a sample or corner. The clean-clone CI run of commit 39a98be, with the same benches, took 150 min 51 s and 867 CPU-minutes (860 min 51 s user, 6 min 14 s sys), sharing the machine with five runs of `make power-up`, at normal priority for its first 70 minutes and at low priority after. Its benches ran for 1,068 minutes in all, bench chop's 150 runs for 503 of them and the top bench's five for 417, with the top bench at ff_cold the longest run at 97 minutes. The clean-clone CI run of commit b7b93b6, with the machine to itself but for four runs at the lowest priority, took 109 min 35 s and 784 CPU-minutes (778 min 52 s user, 5 min 25 s sys), so even alone on 8 cores CI comes within about ten minutes of its stop at two hours.
 
 ### gm/ID sweeps timed out on a loaded machine
 
@@ -334,3 +334,4 @@ The entries below were met while the chopped mode was built. Unless an entry say
 - **Fix:** none yet. runs/power-up.md is not made, and the datasheet keeps the rule that the host holds CHOP low at power-up.
 - **Seen again:** a second `make power-up`, at first beside scratch runs and `make clock-floor` and then at low priority beside the clean-clone CI run of commit 39a98be, finished at ss_cold alone, after 3 h 51 min and about 133 minutes of CPU, with the OTA and ladder extracted, the other blocks from their schematics and the sequencer as the kit's standard-cell transistors. There EN rose at 7.11 us, while VDD was still ramping, and stayed high, the count held in all 400 cycles from 10 us to the end, the chopped offset settled 4.6 us after VDD reached its level, to -0.06 uV with nominal devices, and the nulling loop's time constant was 3.72 us. The other four corners, each at about 130 minutes of CPU, reached the run's time-out of 240 minutes of wall time and were stopped, so runs/power-up.md, which needs every corner, is still not made.
 - **Fix of the time-out:** the run's time-out is now 600 minutes, since signoff counts it in wall time and a shared machine stretches it. The next run needs the machine to itself for about two and a half hours, and until then the datasheet keeps the rule that the host holds CHOP low at power-up.
+- **Third run:** `make power-up` of commit 444a7df, at normal priority with the machine to itself but for a fresh-clone `make` and `make top-floor`, finished at ss_cold after about 2 h 5 min of CPU and at tt after about 2 h 15 min, and both held. At tt EN rose at 5.49 us, the count held in all 400 cycles, the offset settled 7.0 us after VDD reached its level, to -0.10 uV, and the loop's time constant was 4.28 us. ss_cold gave the figures of the second run to the printed digit. ss_hot, ff_cold and ff_hot had taken about 2 h 31 min of CPU each without finishing their 60 us when the clean-clone CI run of commit b7b93b6 needed the machine, and were put at the lowest priority. ff_cold finished in that run's last minutes and held: EN rose at 5.73 us, the count held in all 400 cycles, the offset settled 9.2 us after VDD reached its level, to +0.09 uV, and the loop's time constant was 2.06 us. ss_hot and ff_hot were stopped unfinished after about 2 h 52 min of CPU each. runs/power-up.md is still not made, and the rule stays.
