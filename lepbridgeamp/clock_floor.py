@@ -11,14 +11,8 @@ RECORD = ROOT / "runs" / "clock-floor.md"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FIGURES = ("sequence_errors", "sequence_cycles", "clk_seq_transition_ns")
 
-CONFIGURATION = """include = "signoff/lepbridgeamp.toml"
-
-[[bench]]
-name = "clock_floor"
-deck = "build/clock_floor/clock_floor.spice"
-post = "python3 -m lepbridgeamp.benchpost clock"
-minutes = 240
-"""
+CONFIGURATION = recorded.configuration("clock_floor", "build/clock_floor/clock_floor.spice",
+                                        "python3 -m lepbridgeamp.benchpost clock", 240)
 
 
 def record(reltol, results):

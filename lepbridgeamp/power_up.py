@@ -18,14 +18,8 @@ SETTLE_LIMIT_US = 33
 # before VDD is up plus two edges. A later rise means the sequencer was cleared and entered again.
 ENABLE_LIMIT_US = 10.25
 
-CONFIGURATION = """include = "signoff/lepbridgeamp.toml"
-
-[[bench]]
-name = "power_up"
-deck = "benches/power_up.spice"
-post = "python3 -m lepbridgeamp.benchpost power_up"
-minutes = 600
-"""
+CONFIGURATION = recorded.configuration("power_up", "benches/power_up.spice",
+                                        "python3 -m lepbridgeamp.benchpost power_up", 600)
 
 
 def holds(figures):

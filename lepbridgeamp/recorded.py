@@ -44,6 +44,12 @@ def read_all(path):
     return figures
 
 
+def configuration(bench, deck, post, minutes):
+    """The models configuration with one more bench, for a recorded run."""
+    return (f'include = "signoff/lepbridgeamp.toml"\n\n[[bench]]\nname = "{bench}"\ndeck = "{deck}"\n'
+            f'post = "{post}"\nminutes = {minutes}\n')
+
+
 def simulate(folder, name, configuration, benches, corners, jobs):
     """One signoff sim of the benches at the corners, from a configuration written into folder.
 

@@ -11,14 +11,8 @@ RECORD = ROOT / "runs" / "top-floor.md"
 CORNER = "tt"
 UNITS = {"uv": "uV", "mv": "mV", "v": "V", "pct": "%", "ns": "ns", "us": "us", "ua": "uA", "na": "nA"}
 
-CONFIGURATION = """include = "signoff/lepbridgeamp.toml"
-
-[[bench]]
-name = "top_floor"
-deck = "build/top_floor/top_floor.spice"
-post = "python3 -m lepbridgeamp.benchpost top"
-minutes = 600
-"""
+CONFIGURATION = recorded.configuration("top_floor", "build/top_floor/top_floor.spice",
+                                        "python3 -m lepbridgeamp.benchpost top", 600)
 
 
 def unit(name):

@@ -32,3 +32,9 @@ def test_read_all_refuses_an_unparsed_twice_printed_or_empty_log(tmp_path):
         (tmp_path / "post.log").write_text(text)
         with pytest.raises(recorded.RecordedError, match=message):
             recorded.read_all(tmp_path / "post.log")
+
+
+def test_configuration_adds_one_bench_to_the_models_configuration():
+    text = recorded.configuration("power_up", "benches/power_up.spice", "python3 -m lepbridgeamp.benchpost power_up", 600)
+    assert text.startswith('include = "signoff/lepbridgeamp.toml"\n\n[[bench]]\nname = "power_up"\n')
+    assert 'deck = "benches/power_up.spice"\n' in text and text.endswith("minutes = 600\n")
