@@ -494,3 +494,9 @@ undrawn_blocks.
        sequencer_slow_clock. make now runs every bench, prints the table and fails naming
        bench clock, which has not yet been run in a fresh clone (doc/failures.md, make stopped
        at the first bench with a missed row).
+   * - 49
+     - The datasheet gave slew without its 10 to 40% window, the stopped-CLK bound from a
+       wrong gm1, and no warning that an INP step upsets the nulling loop.
+     - minor
+     - The datasheet and README state each.
+     - Reading.

@@ -128,6 +128,8 @@ We sign off with `signoff run signoff/lepbridgeamp.toml`, which runs every row a
 - extracted: the sign-off run of `make check` (`signoff run signoff/lepbridgeamp.toml`), OTA and ladder extracted from their drawings, the other blocks from their schematics.
 <!-- end of the generated results table -->
 
+Rows slew_rise and slew_fall give the slope from 10% to 40% of the output edge, its fastest part. A 10 to 90% window reads less.
+
 Every row of the specification is met in the extracted run. Of our own rows, sequencer_slow_clock is missed (below), and it stands in signoff/pending beside the three flow rows.
 
 With CHOP = 0 the amplifier is today's, with the auxiliary pair and the nuller's input added. The loop bench runs a second pass with the nuller enabled and held in phase 1, and its rows take the worse pass. In the extracted run the nuller's load costs 0.6 deg at gains 2, 4 and 8 (53.8 deg at ff_hot against 54.4 with it off). The gain-8 error, mean and 3 sigma, stays within the review's 0.80% at every corner (-0.596% at ff_hot). The offset sigma reads 1.66 mV at tt, against 1.32 mV in the extracted sign-off run before the auxiliary pair was added. The added devices take their own mismatch draws, so the 30 samples are not those of the earlier run, and a sigma from 30 samples carries a standard error of about 13%. We have not separated that from a real increase.

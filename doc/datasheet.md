@@ -80,7 +80,7 @@ A receiver with hysteresis in the chopper driver squares CLK up for the sequence
 | slowest edge of the CLK receiver's output, CLK edges of 20 ns | 0.361 ns at ss_cold | at most 1.5 ns |
 | gain-4 step settling with CHOP = 1 (printed) | 348 (ff_hot) to 509 (ff_cold) ns | printed |
 
-CLK must keep running while CHOP is 1. If it stops, the hold keeps its last level and the integrator drifts. The error is then bounded by the aux pair's full steer, its 3 uA tail over the main pair's gm1 of about 0.45 mS, so about 7 mV at the input by hand calculation. A change of GAIN or TM while chopping upsets the nulling loop for about its settling time.
+CLK must keep running while CHOP is 1. If it stops, the hold keeps its last level and the integrator drifts. The error is then bounded by the aux pair's full steer, its 3 uA tail over the main pair's gm1. The extracted OTA's operating-point table (runs/operating-point.md) gives M1 14.4 uA at a gm/ID of 16.7 /V at tt, so gm1 is about 0.24 mS and the bound about 12.5 mV at the input, and 11.3 mV at ss_cold and 12.9 mV at ff_hot by the same hand calculation. These are small-signal figures, and the main pair's compression at that imbalance makes the true bound somewhat larger. A step at INP, or a change of GAIN or TM, while chopping upsets the nulling loop for about its settling time. The nuller integrates the main loop's input error while OUT settles, and the aux pair then moves OUT until the nulling loop has settled again.
 
 ## Electrical characteristics
 
@@ -141,6 +141,8 @@ Each row gives the least and the greatest figure over the five corners (tt at 1.
 | offset_read_chopped | TEST - REF in TM 01 with CHOP = 1, as the tester reads it into 1 MOhm in parallel with 50 pF (stretch) | -30.8 uV | -6.4 uV | 27.7 uV | printed | extracted |
 | step_settling_chopped | 1% settling of a 200 mV output step at gain 4 with CHOP = 1 and CLK at 8 MHz, the slower edge, for comparison with the model bench's transistor run at CHOP = 0 (stretch) | 348 ns | 391 ns | 509 ns | printed | extracted |
 
+Rows slew_rise and slew_fall give the slope from 10% to 40% of the output edge, its fastest part. A 10 to 90% window reads less.
+
 The stretch rows gate nothing. The input noise at 100 kHz misses its 30 nV/rtHz goal (53.6 nV/rtHz at ss_hot). Most of it is flicker noise. The model's fit gives a flicker term falling as 1/f^0.84 whose corner lies above 100 kHz, and a .noise run of the first cut with device contributions placed it in the mirror M3/M4. The noise integrated from 10 Hz to 10 kHz at gain 8 is 23.3 (ss_hot) to 25.2 (tt) uV rms referred to the input, from the model's fit to the .noise spectrum. The supply rejection at 100 kHz is met (65.6 dB at ss_cold).
 
 ## Curves
@@ -178,7 +180,7 @@ Every test starts from the same set-up: VDD at 1.8 V (or the supply of the test 
 ### TM 00, normal operation
 
 1. Set TM to 00 and GAIN to the code under test.
-2. Force INP to REF - 50 mV, wait 8 us, and read OUT. Force INP to REF + 50 mV, wait 8 us, and read OUT again.
+2. Force INP to REF - 50 mV, wait 8 us, and read OUT. Force INP to REF + 50 mV, wait 8 us, and read OUT again. The 8 us wait is for CHOP = 0. With CHOP = 1 each step also upsets the nulling loop, so a reading waits until that loop has settled, with the time constant of up to 5.8 us given in the chopped offset read below.
 3. The gain is the change of OUT over the change of INP. Its error against the nominal gain must be at most 1% at every gain, and -1 to 1% at gain 8.
 4. With INP at REF, read the VDD current. It must be at most 200 uA.
 
