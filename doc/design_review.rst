@@ -498,5 +498,5 @@ undrawn_blocks.
      - The datasheet gave slew without its 10 to 40% window, the stopped-CLK bound from a
        wrong gm1, and no warning that an INP step upsets the nulling loop.
      - minor
-     - The datasheet and README state each.
+     - The datasheet states each, and the README the window.
      - Reading.

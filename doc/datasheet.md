@@ -180,7 +180,7 @@ Every test starts from the same set-up: VDD at 1.8 V (or the supply of the test 
 ### TM 00, normal operation
 
 1. Set TM to 00 and GAIN to the code under test.
-2. Force INP to REF - 50 mV, wait 8 us, and read OUT. Force INP to REF + 50 mV, wait 8 us, and read OUT again. The 8 us wait is for CHOP = 0. With CHOP = 1 each step also upsets the nulling loop, so a reading waits until that loop has settled, with the time constant of up to 5.8 us given in the chopped offset read below.
+2. Force INP to REF - 50 mV, wait 8 us, and read OUT. Force INP to REF + 50 mV, wait 8 us, and read OUT again. The 8 us wait is for CHOP = 0. With CHOP = 1 a reading waits until the nulling loop has settled again, with the time constant that the chopped offset read below gives.
 3. The gain is the change of OUT over the change of INP. Its error against the nominal gain must be at most 1% at every gain, and -1 to 1% at gain 8.
 4. With INP at REF, read the VDD current. It must be at most 200 uA.
 
